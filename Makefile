@@ -1,0 +1,44 @@
+# BOTAQ build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+IVERILOG ?= iverilog
+VVP ?= vvp
+INPUT ?= 0.3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all demo test unit logic signoff clean
+
+all: build/botaq_seq.vvp circuits/cdac.spice
+
+build/botaq_seq.vvp: rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+build/botaq_seq_tb.vvp: rtl/botaq_seq_tb.sv rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+circuits/cdac.spice: circuits/gen_cdac.py
+	$(PYTHON) circuits/gen_cdac.py
+
+# One transistor-level conversion at the typical corner
+demo: all
+	$(SIGNOFF) sim signoff/botaq.toml convert --corner typical --at input=$(INPUT)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: build/botaq_seq_tb.vvp
+	$(VVP) -n build/botaq_seq_tb.vvp
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: all unit logic signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,150 @@
+Comparator offset testbench
+
+.param dcm=0
+.param vcm={vdd/2+dcm*vdd}
+.param period=3.125u
+.param vdd=1.2
+
+* Supply
+vsupply vdd 0 {vdd}
+
+* Differential input
+* Each input settles through 10 kohm onto the DAC capacitance (RC = 32 ns) during the reset half.
+* The search alters the step sources, so that one run can also make a decision opposite to the one it times.
+vcommon common 0 {vcm}
+vinp inpsource common pwl(0 0 3.2u 0 3.21u 0)
+vinn innsource common pwl(0 0 3.2u 0 3.21u 0)
+rinp inpsource dacp 10k
+rinn innsource dacn 10k
+
+* DAC capacitance, 3.2 pF a side
+xcp1 dacp 0 cap_cmim w=23u l=23u
+xcp2 dacp 0 cap_cmim w=23u l=23u
+xcp3 dacp 0 cap_cmim w=23u l=23u
+xcp4 dacp 0 cap_cmim w=23u l=23u
+xcn1 dacn 0 cap_cmim w=23u l=23u
+xcn2 dacn 0 cap_cmim w=23u l=23u
+xcn3 dacn 0 cap_cmim w=23u l=23u
+xcn4 dacn 0 cap_cmim w=23u l=23u
+
+* Estimated top-plate wiring to the comparator
+rwirep dacp inp 20
+rwiren dacn inn 20
+cwirep inp 0 15f
+cwiren inn 0 15f
+
+* Clock and enable
+vclock clocksource 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+rclock clocksource clk 1k
+venable enablesource 0 {vdd}
+renable enablesource en 1k
+
+xdut inp inn clk en outp outn vdd 0 comparator
+
+* Sequencer input load
+xloadpn cmpb outp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadpp cmpb outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadnn cmpnb outn 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadnp cmpnb outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Estimated output wiring
+cwireop outp 0 2f
+cwireon outn 0 2f
+cwirebp cmpb 0 2f
+cwirebn cmpnb 0 2f
+
+.nodeset v(outp)=0 v(outn)={vdd}
+.option trtol=1
+
+.control
+save v(outp) v(outn) v(clk) v(vdd)
+
+* Keep every scalar in the constant plot, because a vector made after a run is lost at the next one
+let window = 50m
+let resolution = 0.05m
+let overdrive = 0.6m
+let lower = -window
+let upper = window
+let vtrial = 0
+let before = 0
+let after = 0
+let trial = 0
+let bracketed = 1
+let last = 0
+let high = 0
+let low = 0
+let decision = 0
+let half = 0
+let trip = 0
+let rising = 0
+let falling = 0
+echo "* differential input (V), OUTP (V), OUTN (V) at the end of each trial" > offset_trials.txt
+
+* Try both ends of the window, then bisect
+while upper - lower gt resolution
+  if trial = 0
+    let vtrial = lower
+  else
+    if trial = 1
+      let vtrial = upper
+    else
+      let vtrial = (lower + upper) / 2
+    end
+  end
+  let after = vtrial / 2
+  alter @vinp[pwl] = [ 0 $&after 3.2u $&after 3.21u $&after ]
+  let after = -vtrial / 2
+  alter @vinn[pwl] = [ 0 $&after 3.2u $&after 3.21u $&after ]
+  tran 20n 3.3u
+  let last = length(time) - 1
+  let high = v(outp)[last]
+  let low = v(outn)[last]
+  let half = v(vdd)[0] / 2
+  let decision = high gt low
+  echo "$&vtrial $&high $&low" >> offset_trials.txt
+  if trial lt 2
+    if decision ne trial
+      let bracketed = 0
+      break
+    end
+  else
+    if decision
+      let upper = vtrial
+    else
+      let lower = vtrial
+    end
+  end
+  let trial = trial + 1
+end
+
+if bracketed
+  * Time both decisions at the overdrive, each after an opposite one
+  let trip = (lower + upper) / 2
+  let before = (trip - 10m) / 2
+  let after = (trip + overdrive) / 2
+  alter @vinp[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
+  let before = -before
+  let after = -after
+  alter @vinn[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
+  tran 20n 6.4u
+  meas tran clockrise when v(clk)=$&half rise=2
+  meas tran outprise when v(outp)=$&half rise=1 td=3.2u
+  let rising = (outprise - clockrise) * 1e9
+  let before = (trip + 10m) / 2
+  let after = (trip - overdrive) / 2
+  alter @vinp[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
+  let before = -before
+  let after = -after
+  alter @vinn[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
+  tran 20n 6.4u
+  meas tran clockfall when v(clk)=$&half rise=2
+  meas tran outnrise when v(outn)=$&half rise=1 td=3.2u
+  let falling = (outnrise - clockfall) * 1e9
+  if falling gt rising
+    let rising = falling
+  end
+  echo "decision_ns = $&rising"
+else
+  echo "Error: the comparator does not change its decision inside the window of +-$&window V"
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+"""Measurements shared by the BOTAQ benches."""
+
+import math
+
+import numpy as np
+
+
+def _vector(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name}: expected a non-empty list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: holds a value that is not a finite number")
+    return array
+
+
+def line_fit(x, y):
+    """Least-squares line through (x, y); returns slope and intercept."""
+    x = _vector(x, "x")
+    y = _vector(y, "y")
+    if x.size != y.size:
+        raise ValueError("x and y differ in length")
+    if x.size < 2 or np.ptp(x) == 0:
+        raise ValueError("a line needs two distinct x values")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def line_deviation(x, y):
+    """Largest absolute distance of y from its least-squares line, in y units."""
+    slope, intercept = line_fit(x, y)
+    residual = _vector(y, "y") - (slope * _vector(x, "x") + intercept)
+    return float(np.max(np.abs(residual)))
+
+
+def monotonic(codes):
+    """1 when every code is above the one before, else 0."""
+    codes = _vector(codes, "codes")
+    if codes.size < 2:
+        raise ValueError("monotonicity needs two codes or more")
+    return int(bool(np.all(np.diff(codes) > 0)))
+
+
+def largest_difference(first, second):
+    """Largest absolute difference between paired values."""
+    first = _vector(first, "first")
+    second = _vector(second, "second")
+    if first.size != second.size:
+        raise ValueError("the two lists differ in length")
+    return float(np.max(np.abs(first - second)))
+
+
+def delivered_power(time, voltage, current):
+    """Average power that a source delivers over the record, in W.
+
+    ngspice gives a voltage source's current flowing into its positive node,
+    so the source delivers -v*i. A source that absorbs energy on average
+    counts as zero, because a reference buffer does not recover it.
+    """
+    time = _vector(time, "time")
+    voltage = _vector(voltage, "voltage")
+    current = _vector(current, "current")
+    if not time.size == voltage.size == current.size:
+        raise ValueError("time, voltage and current differ in length")
+    if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise ValueError("time must rise over the record")
+    power = -voltage * current
+    energy = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time)))
+    return max(energy, 0.0) / float(time[-1] - time[0])
+
+
+def droop(start, end):
+    """Worst change of a held value: the entry of largest magnitude, sign kept."""
+    start = _vector(start, "start")
+    end = _vector(end, "end")
+    if start.size != end.size:
+        raise ValueError("start and end differ in length")
+    change = end - start
+    return float(change[np.argmax(np.abs(change))])
+
+
+def lsb(vref):
+    """One LSB of the 10-bit converter over a +-VREF differential span."""
+    vref = float(vref)
+    if not math.isfinite(vref) or vref <= 0:
+        raise ValueError("VREF must be a positive number")
+    return 2.0 * vref / 1024.0
+
+
+def read_table(path, columns):
+    """Read a whitespace table (ngspice wrdata) with a fixed column count."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise ValueError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise ValueError(f"{path}: no records")
+    return np.array(rows)

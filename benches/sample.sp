@@ -1,0 +1,140 @@
+* BOTAQ sample bench: 33 held levels across full scale
+.include ../circuits/frontend.spice
+.include ../circuits/bootstrap.spice
+.include ../circuits/cdac.spice
+.include ../circuits/bpdrv.spice
+.include ../circuits/comparator.spice
+
+* Supply and references through their source resistance
+Vvdd vdd_src 0 {vdd}
+Rvdd vdd_src vdd 10
+Vvref vref_src 0 {vdd}
+Rvref vref_src vref 100
+Vvcm vcm_src 0 {vdd/2}
+Rvcm vcm_src vcm 100
+Vvaq vaq_src 0 {vdd/4}
+Rvaq vaq_src vaq 100
+
+* Differential levels k/16 - 1 for k = 0, 32, 1, 17, 2, 18 ... 15, 31, 16
+* Each level is set mid-hold, 1 us after the previous record, so that the
+* switch closes on a step of at least half the differential span.
+Vinp inp_src 0 PWL(
++ 0u 0 21.75u 0 21.76u {vdd} 71.75u {vdd} 71.76u {vdd*0.03125} 121.75u {vdd*0.03125}
++ 121.76u {vdd*0.53125} 171.75u {vdd*0.53125} 171.76u {vdd*0.0625} 221.75u {vdd*0.0625} 221.76u {vdd*0.5625} 271.75u {vdd*0.5625}
++ 271.76u {vdd*0.09375} 321.75u {vdd*0.09375} 321.76u {vdd*0.59375} 371.75u {vdd*0.59375} 371.76u {vdd*0.125} 421.75u {vdd*0.125}
++ 421.76u {vdd*0.625} 471.75u {vdd*0.625} 471.76u {vdd*0.15625} 521.75u {vdd*0.15625} 521.76u {vdd*0.65625} 571.75u {vdd*0.65625}
++ 571.76u {vdd*0.1875} 621.75u {vdd*0.1875} 621.76u {vdd*0.6875} 671.75u {vdd*0.6875} 671.76u {vdd*0.21875} 721.75u {vdd*0.21875}
++ 721.76u {vdd*0.71875} 771.75u {vdd*0.71875} 771.76u {vdd*0.25} 821.75u {vdd*0.25} 821.76u {vdd*0.75} 871.75u {vdd*0.75}
++ 871.76u {vdd*0.28125} 921.75u {vdd*0.28125} 921.76u {vdd*0.78125} 971.75u {vdd*0.78125} 971.76u {vdd*0.3125} 1021.75u {vdd*0.3125}
++ 1021.76u {vdd*0.8125} 1071.75u {vdd*0.8125} 1071.76u {vdd*0.34375} 1121.75u {vdd*0.34375} 1121.76u {vdd*0.84375} 1171.75u {vdd*0.84375}
++ 1171.76u {vdd*0.375} 1221.75u {vdd*0.375} 1221.76u {vdd*0.875} 1271.75u {vdd*0.875} 1271.76u {vdd*0.40625} 1321.75u {vdd*0.40625}
++ 1321.76u {vdd*0.90625} 1371.75u {vdd*0.90625} 1371.76u {vdd*0.4375} 1421.75u {vdd*0.4375} 1421.76u {vdd*0.9375} 1471.75u {vdd*0.9375}
++ 1471.76u {vdd*0.46875} 1521.75u {vdd*0.46875} 1521.76u {vdd*0.96875} 1571.75u {vdd*0.96875} 1571.76u {vdd*0.5} )
+Rinp inp_src inp 200
+Vinn inn_src 0 PWL(
++ 0u {vdd} 21.75u {vdd} 21.76u 0 71.75u 0 71.76u {vdd*0.96875} 121.75u {vdd*0.96875}
++ 121.76u {vdd*0.46875} 171.75u {vdd*0.46875} 171.76u {vdd*0.9375} 221.75u {vdd*0.9375} 221.76u {vdd*0.4375} 271.75u {vdd*0.4375}
++ 271.76u {vdd*0.90625} 321.75u {vdd*0.90625} 321.76u {vdd*0.40625} 371.75u {vdd*0.40625} 371.76u {vdd*0.875} 421.75u {vdd*0.875}
++ 421.76u {vdd*0.375} 471.75u {vdd*0.375} 471.76u {vdd*0.84375} 521.75u {vdd*0.84375} 521.76u {vdd*0.34375} 571.75u {vdd*0.34375}
++ 571.76u {vdd*0.8125} 621.75u {vdd*0.8125} 621.76u {vdd*0.3125} 671.75u {vdd*0.3125} 671.76u {vdd*0.78125} 721.75u {vdd*0.78125}
++ 721.76u {vdd*0.28125} 771.75u {vdd*0.28125} 771.76u {vdd*0.75} 821.75u {vdd*0.75} 821.76u {vdd*0.25} 871.75u {vdd*0.25}
++ 871.76u {vdd*0.71875} 921.75u {vdd*0.71875} 921.76u {vdd*0.21875} 971.75u {vdd*0.21875} 971.76u {vdd*0.6875} 1021.75u {vdd*0.6875}
++ 1021.76u {vdd*0.1875} 1071.75u {vdd*0.1875} 1071.76u {vdd*0.65625} 1121.75u {vdd*0.65625} 1121.76u {vdd*0.15625} 1171.75u {vdd*0.15625}
++ 1171.76u {vdd*0.625} 1221.75u {vdd*0.625} 1221.76u {vdd*0.125} 1271.75u {vdd*0.125} 1271.76u {vdd*0.59375} 1321.75u {vdd*0.59375}
++ 1321.76u {vdd*0.09375} 1371.75u {vdd*0.09375} 1371.76u {vdd*0.5625} 1421.75u {vdd*0.5625} 1421.76u {vdd*0.0625} 1471.75u {vdd*0.0625}
++ 1471.76u {vdd*0.53125} 1521.75u {vdd*0.53125} 1521.76u {vdd*0.03125} 1571.75u {vdd*0.03125} 1571.76u {vdd*0.5} )
+Rinn inn_src inn 200
+
+* Frame timing: SMP high for 5.5 cycles of 3.125 us from 2 us on, one frame each 50 us
+Vsmp smp_src 0 PULSE(0 {vdd} 2u 2n 2n 17.1855u 50u)
+Rsmp smp_src smp 500
+
+* Comparator clock runs; EN stays low, so the comparator loads the plates in its reset state
+Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n 1.5605u 3.125u)
+Rclk clk_src clk 50
+Ven en_src 0 0
+Ren en_src en 1k
+
+* Static selects for the reset state: every M plate at VSS, every L plate at VREF
+Vselhi selhi_src 0 {vdd}
+Rselhi selhi_src selhi 1k
+Vsello sello_src 0 0
+Rsello sello_src sello 1k
+
+* Front end
+XFE inp inn topp topn
++ bpm6 bpm5 bpm4 bpm3 bpm2 bpm1 bpm0 bpl6 bpl5 bpl4 bpl3 bpl2 bpl1 bpl0
++ bnm6 bnm5 bnm4 bnm3 bnm2 bnm1 bnm0 bnl6 bnl5 bnl4 bnl3 bnl2 bnl1 bnl0
++ smp vdd 0 frontend
+
+* Comparator as the plates' load
+XCMP topp topn clk en outp outn vdd 0 comparator
+Coutp_est outp 0 3f $ estimate: output routing to the sequencer
+Coutn_est outn 0 3f $ estimate: output routing
+
+* P-side drivers
+XDPM6 sello sello selhi bpm6 vref vcm vdd 0 bpdrv_rcg_w32
+XDPM5 sello sello selhi bpm5 vref vcm vdd 0 bpdrv_rcg_w16
+XDPM4 sello sello selhi bpm4 vref vcm vdd 0 bpdrv_rcg_w8
+XDPM3 sello sello selhi bpm3 vref vcm vdd 0 bpdrv_rcg_w4
+XDPM2 sello sello selhi bpm2 vref vcm vdd 0 bpdrv_rcg_w2
+XDPM1 sello sello selhi bpm1 vref vcm vdd 0 bpdrv_rcg_w1
+XDPM0 sello sello sello selhi bpm0 vref vcm vaq vdd 0 bpdrv_m0
+XDPL6 selhi sello sello bpl6 vref vcm vdd 0 bpdrv_rcg_w32
+XDPL5 selhi sello sello bpl5 vref vcm vdd 0 bpdrv_rcg_w16
+XDPL4 selhi sello sello bpl4 vref vcm vdd 0 bpdrv_rcg_w8
+XDPL3 selhi sello sello bpl3 vref vcm vdd 0 bpdrv_rcg_w4
+XDPL2 selhi sello sello bpl2 vref vcm vdd 0 bpdrv_rcg_w2
+XDPL1 selhi sello sello bpl1 vref vcm vdd 0 bpdrv_rcg_w1
+XDPL0 selhi sello sello bpl0 vref vcm vaq vdd 0 bpdrv_l0
+
+* N-side drivers
+XDNM6 sello sello selhi bnm6 vref vcm vdd 0 bpdrv_rcg_w32
+XDNM5 sello sello selhi bnm5 vref vcm vdd 0 bpdrv_rcg_w16
+XDNM4 sello sello selhi bnm4 vref vcm vdd 0 bpdrv_rcg_w8
+XDNM3 sello sello selhi bnm3 vref vcm vdd 0 bpdrv_rcg_w4
+XDNM2 sello sello selhi bnm2 vref vcm vdd 0 bpdrv_rcg_w2
+XDNM1 sello sello selhi bnm1 vref vcm vdd 0 bpdrv_rcg_w1
+XDNM0 sello sello sello selhi bnm0 vref vcm vaq vdd 0 bpdrv_m0
+XDNL6 selhi sello sello bnl6 vref vcm vdd 0 bpdrv_rcg_w32
+XDNL5 selhi sello sello bnl5 vref vcm vdd 0 bpdrv_rcg_w16
+XDNL4 selhi sello sello bnl4 vref vcm vdd 0 bpdrv_rcg_w8
+XDNL3 selhi sello sello bnl3 vref vcm vdd 0 bpdrv_rcg_w4
+XDNL2 selhi sello sello bnl2 vref vcm vdd 0 bpdrv_rcg_w2
+XDNL1 selhi sello sello bnl1 vref vcm vdd 0 bpdrv_rcg_w1
+XDNL0 selhi sello sello bnl0 vref vcm vaq vdd 0 bpdrv_l0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
++ v(xfe.xswp.smpb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.midb) v(xfe.xswp.bb) v(xfe.xswp.bs)
++ v(xfe.xswp.bt) v(xfe.xswp.gate) v(xfe.xswp.yb) v(xfe.xswp.mid)
++ v(xfe.xswn.smpb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb) v(xfe.xswn.bs)
++ v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
+tran 50n 1621.25u
+
+* Record each level at the rising clock edge where D9 would be evaluated, 1.5625 us after SMP falls
+let frame = 0
+while frame < 33
+  let t = 20.75u + frame*50u
+  let input = 1e30
+  let held = 1e30
+  meas tran input find v(inp,inn) at=$&t >> measures.log
+  meas tran held find v(topp,topn) at=$&t >> measures.log
+  if frame = 0
+    echo "$&frame $&input $&held" > held.txt
+  else
+    echo "$&frame $&input $&held" >> held.txt
+  end
+  let frame = frame + 1
+end
+
+* Write every bootstrap node for the device voltages
+wrdata nodes.txt v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
++ v(xfe.xswp.smpb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.midb) v(xfe.xswp.bb) v(xfe.xswp.bs)
++ v(xfe.xswp.bt) v(xfe.xswp.gate) v(xfe.xswp.yb) v(xfe.xswp.mid)
++ v(xfe.xswn.smpb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb) v(xfe.xswn.bs)
++ v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
+.endc
+.end

@@ -1,0 +1,109 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+
+
+def test_line_fit_known_line():
+    slope, intercept = measure.line_fit([0, 1, 2, 3], [1, 3, 5, 7])
+    assert slope == pytest.approx(2.0)
+    assert intercept == pytest.approx(1.0)
+
+
+def test_line_deviation_known_answer():
+    # A single bump of 4 on a line of eight points: the fit shifts by 0.5 and tilts a little
+    x = list(range(8))
+    y = [10.0 * value for value in x]
+    y[3] += 4.0
+    fitted = np.polyval(np.polyfit(x, y, 1), x)
+    assert measure.line_deviation(x, y) == pytest.approx(abs(y[3] - fitted[3]))
+    assert 3.0 < measure.line_deviation(x, y) < 4.0
+
+
+def test_line_deviation_ignores_gain_and_offset():
+    assert measure.line_deviation([-1, 0, 1], [-510, 2, 514]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_deviation_sign_and_order():
+    x = [0, 1, 2, 3, 4]
+    up = [0, 1, 2, 3, 6]
+    down = [0, 1, 2, 3, -2]
+    assert measure.line_deviation(x, up) == pytest.approx(measure.line_deviation(x[::-1], up[::-1]))
+    assert measure.line_deviation(x, down) > measure.line_deviation(x, [0, 1, 2, 3, 4.5])
+
+
+@pytest.mark.parametrize("x, y", [([], []), ([1, 2], [1]), ([1, 1, 1], [1, 2, 3]), ([1, 2], [1, float("nan")]),
+                                  ([1, "a"], [1, 2])])
+def test_line_deviation_bad_input(x, y):
+    with pytest.raises(ValueError):
+        measure.line_deviation(x, y)
+
+
+def test_monotonic():
+    assert measure.monotonic([1, 5, 9, 700]) == 1
+    assert measure.monotonic([1, 5, 5, 700]) == 0
+    assert measure.monotonic([700, 9, 5, 1]) == 0
+    with pytest.raises(ValueError):
+        measure.monotonic([3])
+
+
+def test_largest_difference_both_orders():
+    assert measure.largest_difference([1, 10, 20], [1, 13, 19]) == 3
+    assert measure.largest_difference([20, 10, 1], [19, 13, 1]) == 3
+    assert measure.largest_difference([1, 13, 19], [1, 10, 20]) == 3
+    with pytest.raises(ValueError):
+        measure.largest_difference([1, 2], [1])
+
+
+def test_delivered_power_known_answer():
+    # 1.2 V source delivering 2 uA: ngspice reports -2 uA into its positive node
+    time = np.linspace(0, 1e-3, 11)
+    power = measure.delivered_power(time, np.full(11, 1.2), np.full(11, -2e-6))
+    assert power == pytest.approx(2.4e-6)
+
+
+def test_delivered_power_counts_absorbing_source_as_zero():
+    time = np.linspace(0, 1e-3, 11)
+    assert measure.delivered_power(time, np.full(11, 0.6), np.full(11, 1e-6)) == 0.0
+
+
+def test_delivered_power_averages_a_pulse():
+    time = np.array([0.0, 1.0, 1.0, 2.0, 4.0])
+    current = np.array([-1.0, -1.0, 0.0, 0.0, 0.0])
+    assert measure.delivered_power(time, np.ones(5), current) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("time", [[0, 0], [1, 0], [0]])
+def test_delivered_power_bad_time(time):
+    with pytest.raises(ValueError):
+        measure.delivered_power(time, [1] * len(time), [1] * len(time))
+
+
+def test_droop_keeps_sign_and_picks_largest_either_order():
+    assert measure.droop([0.5, -0.5], [0.499, -0.497]) == pytest.approx(0.003)
+    assert measure.droop([-0.5, 0.5], [-0.497, 0.499]) == pytest.approx(0.003)
+    assert measure.droop([0.5, -0.5], [0.496, -0.499]) == pytest.approx(-0.004)
+    with pytest.raises(ValueError):
+        measure.droop([0.5], [])
+
+
+def test_lsb():
+    assert measure.lsb(1.2) == pytest.approx(2.34375e-3)
+    for bad in (0, -1.2, math.nan):
+        with pytest.raises(ValueError):
+            measure.lsb(bad)
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0 1.5\n 1e-6 -2.5e-3\n")
+    assert measure.read_table(good, 2).tolist() == [[0, 1.5], [1e-6, -2.5e-3]]
+    for name, text in (("short.txt", "0 1\n1\n"), ("word.txt", "0 x\n"), ("empty.txt", "")):
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            measure.read_table(path, 2)
+    with pytest.raises(OSError):
+        measure.read_table(tmp_path / "missing.txt", 2)
