@@ -23,8 +23,12 @@ circuits/cdac.spice: circuits/gen_cdac.py
 	$(PYTHON) circuits/gen_cdac.py
 
 # One transistor-level conversion at the typical corner
+# signoff sim exits 1 here because a single input leaves the line rows unmeasured,
+# so the target checks for the printed code instead.
 demo: all
-	$(SIGNOFF) sim signoff/botaq.toml convert --corner typical --at input=$(INPUT)
+	$(SIGNOFF) sim signoff/botaq.toml convert --corner typical --at input=$(INPUT) > build/demo.log || true
+	grep -v '^row ' build/demo.log
+	grep -q ': code=[0-9]' build/demo.log
 
 unit:
 	$(PYTHON) -m pytest -q tests

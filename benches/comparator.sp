@@ -52,10 +52,13 @@ cwireon outn 0 2f
 cwirebp cmpb 0 2f
 cwirebn cmpnb 0 2f
 
+* Start the output latch in a defined state instead of its metastable point
 .nodeset v(outp)=0 v(outn)={vdd}
+* Tighten the truncation error test, because a loose one misjudged decisions near the trip point
 .option trtol=1
 
 .control
+* Save only what the search reads
 save v(outp) v(outn) v(clk) v(vdd)
 
 * Keep every scalar in the constant plot, because a vector made after a run is lost at the next one
@@ -77,7 +80,8 @@ let half = 0
 let trip = 0
 let rising = 0
 let falling = 0
-echo "* differential input (V), OUTP (V), OUTN (V) at the end of each trial" > offset_trials.txt
+let held = 1
+echo "* differential input (V), OUTP (V), OUTN (V) at the end of the evaluation" > offset_trials.txt
 
 * Try both ends of the window, then bisect
 while upper - lower gt resolution
@@ -94,7 +98,7 @@ while upper - lower gt resolution
   alter @vinp[pwl] = [ 0 $&after 3.2u $&after 3.21u $&after ]
   let after = -vtrial / 2
   alter @vinn[pwl] = [ 0 $&after 3.2u $&after 3.21u $&after ]
-  tran 20n 3.3u
+  tran 20n 3.1u
   let last = length(time) - 1
   let high = v(outp)[last]
   let low = v(outn)[last]
@@ -128,7 +132,11 @@ if bracketed
   tran 20n 6.4u
   meas tran clockrise when v(clk)=$&half rise=2
   meas tran outprise when v(outp)=$&half rise=1 td=3.2u
+  meas tran heldlow find v(outp) at=4.65u
   let rising = (outprise - clockrise) * 1e9
+  if heldlow gt half
+    let held = 0
+  end
   let before = (trip + 10m) / 2
   let after = (trip - overdrive) / 2
   alter @vinp[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
@@ -138,11 +146,19 @@ if bracketed
   tran 20n 6.4u
   meas tran clockfall when v(clk)=$&half rise=2
   meas tran outnrise when v(outn)=$&half rise=1 td=3.2u
+  meas tran heldhigh find v(outp) at=4.65u
   let falling = (outnrise - clockfall) * 1e9
+  if heldhigh lt half
+    let held = 0
+  end
   if falling gt rising
     let rising = falling
   end
-  echo "decision_ns = $&rising"
+  if held
+    echo "decision_ns = $&rising"
+  else
+    echo "Error: the output latch lost the first decision during the reset half"
+  end
 else
   echo "Error: the comparator does not change its decision inside the window of +-$&window V"
 end

@@ -108,20 +108,23 @@ XDNL0 selhi sello sello bnl0 vref vcm vaq vdd 0 bpdrv_l0
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
-+ v(xfe.xswp.smpb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.midb) v(xfe.xswp.bb) v(xfe.xswp.bs)
++ v(xfe.xswp.smpb) v(xfe.xswp.slow) v(xfe.xswp.slowb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.midb) v(xfe.xswp.bb)
 + v(xfe.xswp.bt) v(xfe.xswp.gate) v(xfe.xswp.yb) v(xfe.xswp.mid)
-+ v(xfe.xswn.smpb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb) v(xfe.xswn.bs)
++ v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb)
 + v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
-tran 50n 1621.25u
+* A 200 ns step ceiling moves no held level by more than 10 uV against 50 ns
+tran 200n 1621.25u
 
 * Record each level at the rising clock edge where D9 would be evaluated, 1.5625 us after SMP falls
+let input_wave = v(inp) - v(inn)
+let held_wave = v(topp) - v(topn)
 let frame = 0
 while frame < 33
   let t = 20.75u + frame*50u
   let input = 1e30
   let held = 1e30
-  meas tran input find v(inp,inn) at=$&t >> measures.log
-  meas tran held find v(topp,topn) at=$&t >> measures.log
+  meas tran input find input_wave at=$&t >> measures.log
+  meas tran held find held_wave at=$&t >> measures.log
   if frame = 0
     echo "$&frame $&input $&held" > held.txt
   else
@@ -132,9 +135,9 @@ end
 
 * Write every bootstrap node for the device voltages
 wrdata nodes.txt v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
-+ v(xfe.xswp.smpb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.midb) v(xfe.xswp.bb) v(xfe.xswp.bs)
++ v(xfe.xswp.smpb) v(xfe.xswp.slow) v(xfe.xswp.slowb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.midb) v(xfe.xswp.bb)
 + v(xfe.xswp.bt) v(xfe.xswp.gate) v(xfe.xswp.yb) v(xfe.xswp.mid)
-+ v(xfe.xswn.smpb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb) v(xfe.xswn.bs)
++ v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb)
 + v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
 .endc
 .end

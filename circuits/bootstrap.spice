@@ -1,44 +1,73 @@
-* Bootstrapped sampling switch
+* BOTAQ bootstrapped sampling switch
 
 .subckt bootstrap VIN VOUT SMP VDD VSS
 
-* clock buffers
+* Clock buffer
 XMI1N SMPB SMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI1P SMPB SMP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2N EN SMPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2P EN SMPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* late hold signals, slow on the rising edge of SMPL
-XMI3N SMPL EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Delay the fall of EN by a few ns
+* SMPB releases the bottom plate first, so the whole boosted domain moves down
+* with it and no device sees VIN + VDD when the gate is discharged.
+* 0.15u/2u into 54 fF gives 3 ns (fast) to 7 ns (slow)
+XMDAN SLOW SMPB VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDAP SLOW SMPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCD SLOW VSS cap_cmim w=6u l=6u
+XMDBN SLOWB SLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDBP SLOWB SLOW VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* sized to pull the gate node down through MGD within 1 ns
+XMI2N EN SLOWB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2P EN SLOWB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Delay the middle-node pull-up on both edges
+* MIDB must rise after the gate is up and fall after it is down, or the pull-up
+* injects charge into the held plate. The MIM load keeps EN's edge from
+* coupling SMPL beyond the rails.
+XMI3N SMPL EN VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI3P SMPL EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCL SMPL VSS cap_cmim w=5u l=5u
 XMI4N MIDB SMPL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI4P MIDB SMPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* boost capacitor charge
-XMC1 BB SMPL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC2 BT GATE VDD BT sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCB BT BB cap_cmim w=16u l=16u
+* Boost capacitor and its charge path
+* 486 fF against a gate load of about 36 fF (1.9 um2 of gate area, junctions, wiring)
+* 2u: discharges BB and its 380 fF MIM load in 1 to 2 ns, before EN falls
+XMC1 BB SMPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.15u/1u: recharges CB in well under a hold phase, with low off-leakage from BT
+XMC2 BT GATE VDD BT sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCB BT BB cap_cmim w=18u l=18u
 
-* gate boost
+* Gate boost
 XMPG GATE YB BT BT sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPY YB GATE BT BT sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNY1 YB EN BB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.5u long: low off-leakage from BT while the gate is boosted
+XMPY YB GATE BT BT sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNY1 YB EN BB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNY2 YB GATE BB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCY YB VSS cap_cmim w=3u l=3u
 
-* bottom plate follows VIN slower than VOUT does
-XMS1A VIN GATE BS VSS sg13_lv_nmos w=0.15u l=7u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS1B BS GATE BB VSS sg13_lv_nmos w=0.15u l=7u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCBB BB VSS cap_cmim w=12u l=12u
+* Bottom-plate follower
+* BB, and with it the gate, must rise slower than VOUT after a large step, so the
+* switch closes as a source follower and its gate-drain voltage stays below VDD.
+* 0.15u/10u gives about 2 uA into the 380 fF MIM load, a few mV/ns, against
+* about 20 mV/ns for the plate through the switch.
+XMS1 VIN GATE BB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCBB BB VSS cap_cmim w=16u l=16u
 
-* gate discharge
+* Gate discharge, gate at VDD so that its drain never sees the boosted gate
 XMGD GATE VDD EN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* T switch, middle node at VDD in hold
+* T switch
+* Minimum length: the kit's lv NMOS leaks least at 0.13u (about 1 nA/um at the
+* fast corner, Vgs = 0). The middle node is pulled to VDD in hold, which turns
+* the plate-side device off with Vgs = -VOUT. 2 x 0.3u settles 3.3 pF within
+* 1 us at the slow corner and adds about 0.3 fF to VOUT.
 XMSWA VIN GATE MID VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSWB MID GATE VOUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPM MID MIDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* keeps the switch charge from pushing MID outside the rails at turn-off
+XCM MID VSS cap_cmim w=3u l=3u
 
-* wire loads (estimates)
+* Wire loads (estimates)
 CWBB BB VSS 20f
 CWBT BT VSS 5f
 CWG GATE VSS 3f

@@ -1,9 +1,10 @@
-* Double-tail comparator with SR output latch
+* Double-tail comparator
 
 .subckt comparator INP INN CLK EN OUTP OUTN VDD VSS
 
-* Gate the clock with EN
-* CKB is low while the comparator evaluates and drives the first stage directly.
+* Clock gate
+* CKB is low while CLK and EN are both high. It drives the first stage directly, so EN low
+* holds the whole comparator in reset with no static current.
 XMGN1 CKB CLK GX VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMGN2 GX EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMGP1 CKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -12,28 +13,36 @@ XMCN CK CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XMCP CK CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * First stage
+* Weak tail: the pair runs near weak inversion (high gm/I) and DIP, DIN rise over about 15 ns
 XMT1 TAIL CKB VDD VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Input pair: 4.9 um2 for 1.4 mV offset sigma, about 2 % of the array as input load
 XM1 DIP INP TAIL VDD sg13_lv_pmos w=3.8u l=1.3u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u
 XM2 DIN INN TAIL VDD sg13_lv_pmos w=3.8u l=1.3u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u
+* Minimum reset switches keep the DIP, DIN capacitance low
 XMR1 DIP CKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR2 DIN CKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Second stage
+* Tail of about 1 uA, so the latch fires only once DIP, DIN near VDD minus a threshold
 XMT2 TL CK VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Latch pair at 1 um2: its offset divided by the first-stage gain is about 0.5 mV
 XML1 LP LN TL VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML2 LN LP TL VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML3 LP LN VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XML4 LN LP VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Wide, short reset devices hold LP, LN against the tail until DIP, DIN have risen (W/L 8)
 XMS1 LP DIP VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2 LN DIN VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Buffer the latch nodes
+* Latch buffers
+* Equal loads on LP and LN whatever state the output latch holds
 XMBN1 RST LP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMBP1 RST LP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMBN2 SET LN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMBP2 SET LN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* NOR latch
+* Output latch
+* NOR pair holds the decision while LP and LN are both high in reset
 XMNP1 OUTP RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNP2 OUTP OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPP1 XP RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -42,5 +51,11 @@ XMNN1 OUTN SET VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XMNN2 OUTN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPN1 XN SET VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPN2 OUTN OUTP XN VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* Estimated wiring of the internal nodes
+CWDIP DIP VSS 1f
+CWDIN DIN VSS 1f
+CWLP LP VSS 1f
+CWLN LN VSS 1f
 
 .ends comparator

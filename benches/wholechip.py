@@ -1,0 +1,87 @@
+"""Whole-circuit ngspice runs shared by the command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PERIOD = 3.125e-6
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                         r"mismatched xspice/co-simulator", re.I | re.M)
+
+# Transient steps to try in turn, see run()
+STEPS = ("20n", "10n", "5n")
+STEP_FAILURE = re.compile(r"timestep too small", re.I)
+
+SOURCES = """* Supply and references through their source resistance
+Vvdd vdd_src 0 {vdd}
+Rvdd vdd_src vdd 10
+Vvref vref_src 0 {vdd}
+Rvref vref_src vref 100
+Vvcm vcm_src 0 {vdd/2}
+Rvcm vcm_src vcm 100
+Vvaq vaq_src 0 {vdd/4}
+Rvaq vaq_src vaq 100
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+def clock_and_reset(reset_end):
+    """Clock with real edges, and reset released at the time given."""
+    return (f"Vclk clk_src 0 pulse(0 {{vdd}} 0 2n 2n {PERIOD / 2 - 2e-9:.6e} {PERIOD:.6e})\n"
+            "Rclk clk_src clk 50\n"
+            f"Vrst rst_src 0 pwl(0 0 {reset_end:.6e} 0 {reset_end + 2e-9:.6e} {{vdd}})\n"
+            "Rrst rst_src rst_n 50\n")
+
+
+def prepare_top(folder):
+    """Copy the top level with the sequencer image linked into the run folder.
+
+    ngspice lowers the case of the path in sim_args, so the image is linked
+    under a lower-case name beside the deck.
+    """
+    image = ROOT / "build" / "botaq_seq.vvp"
+    if not image.is_file():
+        raise SystemExit(f"{image} is missing; run make first")
+    link = folder / "botaq_seq.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = (ROOT / "circuits" / "botaq.spice").read_text()
+    top = folder / "botaq.spice"
+    top.write_text(text.replace("$ROOT/build/botaq_seq.vvp", "./botaq_seq.vvp"))
+    return top
+
+
+def run(folder, name, body, steps=STEPS):
+    """Write a deck around the header, the cells and the top level, and run it in its folder.
+
+    body takes the transient's step and returns the deck's own lines. The
+    kit's MOS models now and then return NaN in a Newton step and the run
+    stops on a time-step failure, so such a run is repeated with the next
+    step of the list; any other failure, or the last step failing, raises.
+    Returns the step that completed.
+    """
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder.mkdir(parents=True, exist_ok=True)
+    top = prepare_top(folder)
+    for attempt, step in enumerate(steps):
+        deck = f"* BOTAQ {name}\n.include {header}\n.include {netlist}\n.include {top}\n\n{SOURCES}\n{body(step)}.end\n"
+        (folder / f"{name}.sp").write_text(deck)
+        log_path = folder / f"ngspice{attempt}.log"
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = log_path.read_text(errors="replace")
+        if done.returncode == 0 and not SPICE_ERROR.search(text):
+            return step
+        if not STEP_FAILURE.search(text) or attempt == len(steps) - 1:
+            raise RuntimeError(f"ngspice failed, see {log_path}")
+        print(f"{name}: {folder.name} stopped on a time-step failure with a {step} step, repeated with {steps[attempt + 1]}",
+              flush=True)

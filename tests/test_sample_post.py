@@ -1,0 +1,200 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import sample_post
+
+SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "sample_post.py")
+
+NETLIST = """* test cell
+.subckt bootstrap VIN VOUT SMP VDD VSS
+XMA VIN GATE MID VSS sg13_lv_nmos w=0.3u l=0.13u
+XMB MID GATE
++ VOUT VSS sg13_lv_nmos w=0.3u l=0.13u
+XC GATE VSS cap_cmim w=4u l=4u
+XMP MID SMP VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ pull-up
+.ends bootstrap
+.subckt other A B
+XMX A B A A sg13_lv_nmos w=1u l=1u
+.ends other
+"""
+
+PORTS = {"vin": "inp", "vout": "topp", "smp": "smp", "vdd": "vdd", "vss": None}
+
+
+def levels():
+    """Held values on a line plus a bow orthogonal to it, so the deviation is known exactly."""
+    inputs = np.linspace(-1.2, 1.2, 33)
+    bow = 2e-3 * (inputs**2 - np.mean(inputs**2))
+    held = 0.98 * inputs + 1e-3 + bow
+    return inputs, held, float(np.max(np.abs(bow)))
+
+
+def write_held(folder, inputs, held):
+    rows = [f"{index} {x:.12g} {y:.12g}" for index, (x, y) in enumerate(zip(inputs, held))]
+    (folder / "held.txt").write_text("\n".join(rows) + "\n")
+
+
+def write_nodes(folder, waves, length=3):
+    names = ["time"] + [f"v({name})" for name in waves]
+    data = np.column_stack([np.arange(length) * 1e-9] + [np.broadcast_to(value, length) for value in waves.values()])
+    with open(folder / "nodes.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+def all_nodes():
+    """Every net that the real bootstrap's devices touch, at 0 V."""
+    with open(sample_post.NETLIST) as handle:
+        ports, devices = sample_post.parse_devices(handle.read())
+    waves = {net: 0.0 for net in ("inp", "inn", "topp", "topn", "smp", "vdd")}
+    for instance in sample_post.INSTANCES:
+        for _, *nodes in devices:
+            for node in nodes:
+                if node not in ports:
+                    waves[f"{instance}.{node}"] = 0.0
+    return waves
+
+
+def run(folder, vdd="1.2"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return values
+
+
+def test_line_deviation_known_bow():
+    inputs, held, bow = levels()
+    print(f"bow {bow * 1e3:.3f} mV")
+    assert sample_post.line_deviation_lsb(inputs, held, 1.2) == pytest.approx(bow / (2.4 / 1024), rel=1e-6)
+    assert sample_post.line_deviation_lsb(inputs, held, 1.08) == pytest.approx(bow / (2.16 / 1024), rel=1e-6)
+
+
+def test_parse_devices_reads_continuations_and_one_subckt():
+    ports, devices = sample_post.parse_devices(NETLIST)
+    assert ports == ["vin", "vout", "smp", "vdd", "vss"]
+    assert devices == [("xma", "vin", "gate", "mid"), ("xmb", "mid", "gate", "vout"), ("xmp", "mid", "smp", "vdd")]
+    with pytest.raises(ValueError):
+        sample_post.parse_devices(NETLIST, "missing")
+
+
+def test_device_stress_picks_worst_in_either_order():
+    _, devices = sample_post.parse_devices(NETLIST)
+    instances = {"xsw": PORTS}
+    gate = np.array([0.0, 2.3, 0.0])
+    base = {"smp": np.full(3, 1.2), "vdd": np.full(3, 1.2), "xsw.gate": gate}
+
+    # XMA has the larger gate-source voltage, XMB the larger gate-drain one
+    first = dict(base, inp=np.array([0.0, 1.0, 0.0]), topp=np.array([0.0, 1.2, 0.0]),
+                 **{"xsw.mid": np.array([0.0, 0.9, 0.0])})
+    worst = sample_post.device_stress(devices, first, instances)
+    assert worst["vgs"] == (pytest.approx(1.4), "xsw.xma")
+    assert worst["vgd"] == (pytest.approx(1.4), "xsw.xmb")
+
+    # and the other way round
+    second = dict(base, inp=np.array([0.0, 1.0, 0.0]), topp=np.array([0.0, 0.9, 0.0]),
+                  **{"xsw.mid": np.array([0.0, 1.2, 0.0])})
+    worst = sample_post.device_stress(devices, second, instances)
+    assert worst["vgs"] == (pytest.approx(1.4), "xsw.xmb")
+    assert worst["vgd"] == (pytest.approx(1.3), "xsw.xma")
+
+
+def test_device_stress_takes_magnitude_of_negative_voltage():
+    _, devices = sample_post.parse_devices(NETLIST)
+    waves = {"inp": np.array([0.0, 1.3]), "topp": np.zeros(2), "smp": np.zeros(2), "vdd": np.full(2, 1.2),
+             "xsw.gate": np.zeros(2), "xsw.mid": np.zeros(2)}
+    worst = sample_post.device_stress(devices, waves, {"xsw": PORTS})
+    assert worst["vds"] == (pytest.approx(1.3), "xsw.xma")
+    assert worst["vgd"] == (pytest.approx(1.3), "xsw.xma")
+    assert worst["vgs"] == (pytest.approx(1.2), "xsw.xmp")
+
+
+def test_device_stress_fails_on_missing_node():
+    _, devices = sample_post.parse_devices(NETLIST)
+    waves = {"inp": np.zeros(2), "topp": np.zeros(2), "smp": np.zeros(2), "vdd": np.zeros(2), "xsw.gate": np.zeros(2)}
+    with pytest.raises(ValueError):
+        sample_post.device_stress(devices, waves, {"xsw": PORTS})
+
+
+def test_script_prints_known_figures(tmp_path):
+    inputs, held, bow = levels()
+    write_held(tmp_path, inputs, held)
+    # Only the N input and the P clock buffer output move, at different times
+    waves = all_nodes()
+    waves["inn"] = np.array([0.0, 1.3, 0.0])
+    waves["xfe.xswp.smpb"] = np.array([0.0, 0.0, 0.7])
+    write_nodes(tmp_path, waves)
+    done = run(tmp_path)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert values["line_dev_lsb"] == pytest.approx(bow / (2.4 / 1024), rel=1e-4)
+    assert values["vgs_max_v"] == pytest.approx(0.7, rel=1e-4)
+    assert values["vgd_max_v"] == pytest.approx(1.3, rel=1e-4)
+    assert values["vds_max_v"] == pytest.approx(1.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "unmeasured", "reordered"])
+def test_script_fails_on_bad_held_record(tmp_path, damage):
+    inputs, held, _ = levels()
+    write_held(tmp_path, inputs, held)
+    write_nodes(tmp_path, all_nodes())
+    lines = (tmp_path / "held.txt").read_text().splitlines()
+    if damage == "missing":
+        (tmp_path / "held.txt").unlink()
+    elif damage == "short":
+        (tmp_path / "held.txt").write_text("\n".join(lines[:-1]) + "\n")
+    elif damage == "garbled":
+        lines[5] = "5 0.1 volts"
+        (tmp_path / "held.txt").write_text("\n".join(lines) + "\n")
+    elif damage == "unmeasured":
+        lines[7] = "7 -0.9 1E+30"
+        (tmp_path / "held.txt").write_text("\n".join(lines) + "\n")
+    else:
+        lines[3], lines[4] = lines[4], lines[3]
+        (tmp_path / "held.txt").write_text("\n".join(lines) + "\n")
+    done = run(tmp_path)
+    print(done.stderr)
+    assert done.returncode != 0
+    assert "line_dev_lsb" not in done.stdout
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_header", "missing_node", "nan"])
+def test_script_fails_on_bad_node_record(tmp_path, damage):
+    inputs, held, _ = levels()
+    write_held(tmp_path, inputs, held)
+    waves = all_nodes()
+    if damage == "missing_node":
+        del waves["xfe.xswp.gate"]
+    write_nodes(tmp_path, waves)
+    if damage == "missing":
+        (tmp_path / "nodes.txt").unlink()
+    elif damage == "no_header":
+        text = (tmp_path / "nodes.txt").read_text().splitlines()
+        (tmp_path / "nodes.txt").write_text("\n".join(text[1:]) + "\n")
+    elif damage == "nan":
+        text = (tmp_path / "nodes.txt").read_text().splitlines()
+        text[2] = text[2].rsplit(" ", 1)[0] + " nan"
+        (tmp_path / "nodes.txt").write_text("\n".join(text) + "\n")
+    done = run(tmp_path)
+    print(done.stderr)
+    assert done.returncode != 0
+    assert "vgs_max_v" not in done.stdout
+
+
+def test_script_needs_supply_voltage(tmp_path):
+    inputs, held, _ = levels()
+    write_held(tmp_path, inputs, held)
+    write_nodes(tmp_path, all_nodes())
+    assert run(tmp_path, vdd="").returncode != 0
+    assert run(tmp_path, vdd="-1.2").returncode != 0

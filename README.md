@@ -1,0 +1,153 @@
+# BOTAQ
+
+BOTAQ is a 10-bit, 20 kS/s differential SAR ADC hard macro for IHP SG13G2,
+built from sg13_lv devices on one 1.2 V supply. The input is sampled on the top
+plates of two split binary MIM arrays through bootstrapped switches. The
+conversion uses Vaq-assisted four-level capacitor-splitting switching: the
+bottom plates stay at VCM = VREF/2 until the last two bit-cycles, and
+Vaq = VREF/4 reaches only the four dummy capacitors. A SystemVerilog sequencer
+runs the 16-cycle frame and joins the transistor circuit in ngspice through
+d_cosim.
+
+```
+              VREF  VCM  VAQ
+                |    |    |
+   +------------+----+----+-----------------------------------+
+   |  28 bottom-plate drivers a side (REF / CM / AQ / GND)     |
+   +----+-----------------------------------------------+------+
+        | BPM6..0  BPL6..0                 BNM6..0  BNL6..0 |
+   +----+------------------- front end ------------------+------+
+VINP ->| bootstrap |-- TOPP -- array P: M 32 16 8 4 2 1 1, L the same |
+VINN ->| bootstrap |-- TOPN -- array N: M 32 16 8 4 2 1 1, L the same |
+   +-----------+-----------------------+-----------+-------------+
+              SMP                  TOPP |           | TOPN
+                                   +----+-----------+----+
+                          CLK ---->| double-tail comparator |----> CMP
+                                   +------------------------+
+     CLK, RST_N, CMP ---> botaq_seq (SystemVerilog) ---> SMP, EN, selects, DOUT[9:0], DONE
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and was
+printed by one whole `signoff run signoff/botaq.toml` made for this landing on
+2026-12-24. Limits are the specification's.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Convert, monotonic | 1 | 1 | typical, slow, fast |
+| Convert, distance from the fitted line | at most 3 LSB | 0.39, 0.40, 0.39 LSB | typical, slow, fast |
+| Sample linearly | at most 0.5 LSB | 0.0059, 0.0048, 0.043 LSB | typical, slow, fast |
+| Hold droop, rail inputs | at most 1 LSB | 0.97 LSB | fast |
+| Comparator offset sigma, 40 samples | at most 3 mV | 2.06, 2.03, 2.00 mV | typical, at VCM - VREF/32, VCM, VCM + VREF/32 |
+| Comparator offset sigma, stretch | at most 2 mV | 2.06 mV, missed | typical |
+| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.108 uW | typical |
+| DAC settling after D9 (own row) | at most 0.25 LSB | 0.050, 0.045, 0.062 LSB | typical, slow, fast |
+| DAC DNL, SNDR, model agreement | | not built (model) | |
+| Sequencer bench, reset test, flow | | not built | |
+
+The eight convert inputs give codes 20, 161, 301, 441, 582, 722, 862 and
+1003 at the typical and fast corners (21 and 1002 at the ends at the slow
+corner), and the first and second conversions after reset agree exactly. The
+top plates stay between -0.081 V and 1.17 V at the typical corner. Power is
+0.081 uW at the slow corner and 0.39 uW at the fast corner, where leakage
+dominates. The hold droop is under its limit but above the
+0.5 LSB budget of the plan, and it is listed as open. Both planted faults are
+caught: the comparator input pair at the kit's minimum gate length raises the
+offset sigma to 6.03 mV, and the bootstrap gate driven from VDD raises the
+sampling deviation to 16.7 LSB at the typical corner and 84 LSB at the slow one.
+
+That run took 14.6 minutes of wall time on 8 cores (97 minutes of CPU time).
+One whole-circuit conversion run (157 us of transient, two conversions) costs
+1.6 minutes at the typical corner (`make demo`), and the convert bench runs its
+eight inputs in parallel, one core each, in about 2.5 minutes.
+
+Unmet and unbuilt items are listed in `signoff/pending`, which `signoff run`
+prints with their reasons.
+
+## Getting started
+
+On a fresh machine with the tools listed below, run one transistor-level
+conversion at the typical corner (input +0.3 of full scale, under 2 minutes)
+and print its code:
+
+```
+make demo INPUT=0.3
+```
+
+Then build everything from source and run the whole check:
+
+```
+make test
+```
+
+`make test` regenerates the capacitor arrays, builds the sequencer with Icarus,
+runs the unit tests of the measuring scripts and the sequencer's self-checking
+testbench, and then runs `signoff run` whole on each configuration in
+`signoff/`. `.ci/run` installs the Python packages into `build/venv` and calls
+`make test`.
+
+The project needs these tools on the PATH: ngspice 45 (with its d_cosim and
+Icarus interface), Icarus Verilog, Python 3 with NumPy and pytest, and
+`signoff`, the sign-off command that judges every row against the locked
+limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
+OPEN` means that everything that failed is on the pending list.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VINP, VINN | input | Differential input, each 0 V to VREF, common mode VREF/2 |
+| VREF, VCM, VAQ | input | References, VREF = VDD, VCM = VREF/2, VAQ = VREF/4 |
+| CLK | input | 320 kHz clock, 16 cycles a sample |
+| RST_N | input | Active-low reset; release it away from a rising clock edge |
+| DOUT9..DOUT0 | output | Offset-binary code, 0 at -FS and 1023 at +FS |
+| DONE | output | High for one cycle when DOUT changes |
+| VDD, VSS | supply | 1.2 V nominal (1.08 V to 1.32 V) |
+
+Full scale is a differential span of plus and minus VREF, so 1 LSB is
+2 VREF/1024 (2.34 mV at 1.2 V).
+
+## Conversion frame
+
+SMP rises at the first rising clock edge of a frame and falls at the falling
+edge of cycle 5, so the input is tracked for 5.5 cycles. Cycles 6 to 15 are the
+ten comparisons D9 to D0. The comparator evaluates while CLK is high, the
+sequencer registers the decision at the falling edge and sets the new driver
+selects, and the array settles during the low half. At the falling edge that
+registers D0 the plates return to their reset state (every M plate at VSS,
+every L plate at VREF) and DOUT is updated. Reset holds SMP low and the plates
+at reset, so the first conversion after reset is valid.
+
+The sequencer leaves d_cosim through five output ports of at most 22 bits,
+because the Icarus interface of d_cosim passes at most 32 bits a port. The
+top-level instance still lists the 99 output nodes as one vector.
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts twice after a reset of 17.5 cycles and judges the second conversion. | monotonic, line_dev_lsb, power_uw, first_second_diff_lsb, top_min_v, top_max_v |
+| sample | The front end with the comparator and drivers as load samples 33 levels in a far-apart order | line_dev_lsb and the largest bootstrap device voltages |
+| hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
+| comparator | One mismatch sample's trip point at the real clock, with the array capacitance on the inputs | offset_mv |
+| settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
+
+Benches feed the references through 100 ohm, the supply through 10 ohm, the
+inputs through 200 ohm and the clock through 50 ohm, with 2 ns edges. Power
+is the average delivered by VDD, VREF, VCM and VAQ over one frame of the second
+conversion, and a source that absorbs energy on average counts as zero.
+
+Planted faults live in `tests/faults/` as patches that `signoff run` applies to
+a copy of the project.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits | One block a file in SPICE; `cdac.spice` is typed out by `gen_cdac.py` |
+| rtl | The sequencer, its d_cosim wrapper and its testbench |
+| benches | ngspice decks, command benches and their measuring scripts |
+| signoff | The configuration, the locked limits copy and the pending list |
+| tests | Unit tests, own cases and planted faults |
+| doc | The design review table and design notes |
