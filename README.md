@@ -57,7 +57,9 @@ caught: the comparator input pair at the kit's minimum gate length raises the
 offset sigma to 6.03 mV, and the bootstrap gate driven from VDD raises the
 sampling deviation to 16.7 LSB at the typical corner and 84 LSB at the slow one.
 
-That run took 14.6 minutes of wall time on 8 cores (97 minutes of CPU time).
+That run took 14.6 minutes of wall time on 8 cores (97 minutes of CPU time),
+and the whole of `.ci/run` on a clean clone, which ends in the same run with
+the verdict SIGNOFF OPEN, took 17.2 minutes.
 One whole-circuit conversion run (157 us of transient, two conversions) costs
 1.6 minutes at the typical corner (`make demo`), and the convert bench runs its
 eight inputs in parallel, one core each, in about 2.5 minutes.
