@@ -21,6 +21,10 @@ STOP = SECOND_START + FRAME + 0.5e-6
 # Power window: one frame holding exactly one plate reset, one SMP rise and one conversion
 POWER_FROM = SECOND_START - 1.2e-6
 POWER_TO = POWER_FROM + FRAME
+# Comparator common mode just before the D9, D1 and D0 comparisons of the second conversion
+BEFORE_EDGE = 10e-9
+D9_AT = SECOND_START + 6 * PERIOD - BEFORE_EDGE
+LAST_TWO_AT = [SECOND_START + cycle * PERIOD - BEFORE_EDGE for cycle in (14, 15)]
 SOURCES = ["vdd", "vref", "vcm", "vaq"]
 BITS = " ".join(f"v(dout{bit})" for bit in range(9, -1, -1))
 
@@ -44,12 +48,12 @@ wrdata codes.txt {bits}
 """
 
 
-def value_at(table, time):
+def row_at(table, time):
     return table[abs(table[:, 0] - time).argmin()]
 
 
 def code_at(table, time, vdd):
-    bits = "".join(str(int(value > vdd / 2)) for value in value_at(table, time)[1:11])
+    bits = "".join(str(int(value > vdd / 2)) for value in row_at(table, time)[1:11])
     return int(bits, 2)
 
 
@@ -70,7 +74,8 @@ def convert(index, fraction, base, vdd):
 
     plates = measure.read_table(folder / "plates.txt", 3)
     frame = (plates[:, 0] >= SECOND_START - PERIOD / 2) & (plates[:, 0] <= STOP)
-    return first, second, watts, float(plates[frame, 1:].min()), float(plates[frame, 1:].max())
+    cm_move = measure.common_mode_move(plates[:, 0], plates[:, 1], plates[:, 2], D9_AT, LAST_TWO_AT)
+    return first, second, watts, float(plates[frame, 1:].min()), float(plates[frame, 1:].max()), cm_move
 
 
 def main():
@@ -84,9 +89,10 @@ def main():
         jobs = [pool.submit(convert, index, fraction, base, vdd) for index, fraction in enumerate(inputs)]
         results = [job.result() for job in jobs]
 
-    for fraction, (first, second, watts, low, high) in zip(inputs, results):
+    for fraction, (first, second, watts, low, high, cm_move) in zip(inputs, results):
         print(f"convert: input {fraction:+.4f} FS gives {second} (first conversion {first}), "
-              f"{watts * 1e6:.4f} uW, plates {low:.3f} V to {high:.3f} V", flush=True)
+              f"{watts * 1e6:.4f} uW, plates {low:.3f} V to {high:.3f} V, "
+              f"common mode {cm_move * 1e3:+.2f} mV at D1 and D0", flush=True)
     if single:
         print(f"code = {results[0][1]}")
         return
@@ -99,6 +105,7 @@ def main():
     print(f"first_second_diff_lsb = {measure.largest_difference(firsts, seconds):g}")
     print(f"top_min_v = {min(result[3] for result in results):.4f}")
     print(f"top_max_v = {max(result[4] for result in results):.4f}")
+    print(f"cm_step_mv = {max(abs(result[5]) for result in results) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

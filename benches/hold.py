@@ -63,20 +63,12 @@ def hold_window(time, smp, level):
     return start, end
 
 
-def value_at(time, signal, moment):
-    for index in range(1, len(time)):
-        if time[index] >= moment:
-            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
-            return signal[index - 1] + share * (signal[index] - signal[index - 1])
-    raise ValueError("the record ends before the hold does")
-
-
 def held_values(path, vdd):
     """The held differential value at the start and at the end of the hold."""
     table = measure.read_table(path, 3)
     time = table[:, 0]
     start, end = hold_window(time, table[:, 1], vdd / 2)
-    return value_at(time, table[:, 2], start), value_at(time, table[:, 2], end)
+    return measure.value_at(time, table[:, 2], start), measure.value_at(time, table[:, 2], end)
 
 
 def polarity(name, base, vdd):

@@ -79,6 +79,29 @@ def droop(start, end):
     return float(change[np.argmax(np.abs(change))])
 
 
+def value_at(time, signal, moment):
+    """Value of a sampled signal at a moment inside the record, by linear interpolation."""
+    time = _vector(time, "time")
+    signal = _vector(signal, "signal")
+    if time.size != signal.size:
+        raise ValueError("time and signal differ in length")
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time must rise over the record")
+    if not time[0] <= moment <= time[-1]:
+        raise ValueError(f"{moment:.6g} s lies outside the record, {time[0]:.6g} s to {time[-1]:.6g} s")
+    return float(np.interp(moment, time, signal))
+
+
+def common_mode_move(time, positive, negative, reference, moments):
+    """Largest move of (positive + negative)/2 at the moments from its value at the reference, sign kept."""
+    common = (_vector(positive, "positive") + _vector(negative, "negative")) / 2
+    start = value_at(time, common, reference)
+    moves = [value_at(time, common, moment) - start for moment in moments]
+    if not moves:
+        raise ValueError("no moments to compare with the reference")
+    return max(moves, key=abs)
+
+
 def lsb(vref):
     """One LSB of the 10-bit converter over a +-VREF differential span."""
     vref = float(vref)

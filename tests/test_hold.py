@@ -34,13 +34,6 @@ def test_hold_window_needs_both_edges():
         hold.hold_window(time, np.where(time < 0.5e-6, 1.2, 0.0), 0.6)
 
 
-def test_value_at_interpolates_and_stops_at_record_end():
-    time = np.array([0.0, 1.0, 2.0])
-    assert hold.value_at(time, np.array([0.0, 2.0, 4.0]), 1.5) == pytest.approx(3.0)
-    with pytest.raises(ValueError):
-        hold.value_at(time, np.zeros(3), 3.0)
-
-
 def test_held_values_known_droop(tmp_path):
     time, smp = frame()
     # The held value loses 3 mV linearly over the hold window

@@ -107,3 +107,43 @@ def test_read_table(tmp_path):
             measure.read_table(path, 2)
     with pytest.raises(OSError):
         measure.read_table(tmp_path / "missing.txt", 2)
+
+
+def test_value_at_interpolates_and_stays_in_the_record():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.value_at(time, np.array([0.0, 2.0, 4.0]), 1.5) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        measure.value_at(time, np.zeros(3), 3.0)
+    with pytest.raises(ValueError):
+        measure.value_at(time, np.zeros(2), 1.0)
+
+
+def test_common_mode_move_known_answer():
+    time = np.linspace(0.0, 10.0, 11)
+    # Common mode 0.6 V until t = 5, then 0.603 V; the differential part must not count
+    positive = np.where(time < 5, 0.7, 0.8)
+    negative = np.where(time < 5, 0.5, 0.406)
+    assert measure.common_mode_move(time, positive, negative, 2.0, [6.0, 8.0]) == pytest.approx(3e-3)
+
+
+def test_common_mode_move_picks_largest_either_order():
+    time = np.linspace(0.0, 3.0, 4)
+    positive = np.array([0.6, 0.598, 0.605, 0.6])
+    negative = positive.copy()
+    assert measure.common_mode_move(time, positive, negative, 0.0, [1.0, 2.0]) == pytest.approx(5e-3)
+    assert measure.common_mode_move(time, positive, negative, 0.0, [2.0, 1.0]) == pytest.approx(5e-3)
+    # A fall larger than the rise keeps its sign
+    positive = np.array([0.7, 0.688, 0.704, 0.7])
+    negative = np.array([0.5, 0.5, 0.5, 0.5])
+    assert measure.common_mode_move(time, positive, negative, 0.0, [1.0, 2.0]) == pytest.approx(-6e-3)
+    assert measure.common_mode_move(time, positive, negative, 0.0, [2.0, 1.0]) == pytest.approx(-6e-3)
+
+
+def test_common_mode_move_bad_input():
+    time = np.linspace(0.0, 3.0, 4)
+    with pytest.raises(ValueError):
+        measure.common_mode_move(time, np.zeros(4), np.zeros(4), 0.0, [])
+    with pytest.raises(ValueError):
+        measure.common_mode_move(time, np.zeros(4), np.zeros(3), 0.0, [1.0])
+    with pytest.raises(ValueError):
+        measure.common_mode_move(time, np.zeros(4), np.full(4, np.nan), 0.0, [1.0])
