@@ -3,6 +3,8 @@
 .subckt bootstrap VIN VOUT SMP VDD VSS
 
 * Clock buffer
+* 0.5u/1u: SMPB turns the 2u bottom-plate reset device and the delay stage (about 5 fF)
+* in under a nanosecond, so the bottom plate is released before anything else moves
 XMI1N SMPB SMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI1P SMPB SMP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -13,6 +15,7 @@ XMI1P SMPB SMP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMDAN SLOW SMPB VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDAP SLOW SMPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCD SLOW VSS cap_cmim w=6u l=6u
+* Restores SLOW's slow edge to a sharp one for the EN driver
 XMDBN SLOWB SLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDBP SLOWB SLOW VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * sized to pull the gate node down through MGD within 1 ns
@@ -25,7 +28,9 @@ XMI2P EN SLOWB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * coupling SMPL beyond the rails.
 XMI3N SMPL EN VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI3P SMPL EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* About 40 fF: with the 0.15u/1u inverter it sets the middle node's delay of a few ns
 XCL SMPL VSS cap_cmim w=5u l=5u
+* Restores SMPL's slow edge; MIDB only drives the 0.15u pull-up
 XMI4N MIDB SMPL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI4P MIDB SMPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -38,11 +43,16 @@ XMC2 BT GATE VDD BT sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u 
 XCB BT BB cap_cmim w=18u l=18u
 
 * Gate boost
+* 0.5u: charges the two switch gates and their wiring (about 36 fF) from BT within a few
+* ns, well ahead of the bottom-plate follower, which sets the pace of the boost
 XMPG GATE YB BT BT sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 0.5u long: low off-leakage from BT while the gate is boosted
 XMPY YB GATE BT BT sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.5u starts the boost by pulling YB to BB when EN rises; the 0.15u device, gated by
+* the boosted gate itself, only holds YB there
 XMNY1 YB EN BB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNY2 YB GATE BB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 14 fF keeps edge coupling through XMPG from pushing YB beyond the rails
 XCY YB VSS cap_cmim w=3u l=3u
 
 * Bottom-plate follower
@@ -63,8 +73,10 @@ XMGD GATE VDD EN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 * 1 us at the slow corner and adds about 0.3 fF to VOUT.
 XMSWA VIN GATE MID VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSWB MID GATE VOUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Minimum size: it only holds MID against sub-nA leakage, and its small junction adds little
 XMPM MID MIDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* keeps the switch charge from pushing MID outside the rails at turn-off
+* 14 fF: the channel charge of both switch devices (about 0.5 fC) then moves MID by
+* some tens of mV at turn-off, which keeps it inside the rails
 XCM MID VSS cap_cmim w=3u l=3u
 
 * Wire loads (estimates)

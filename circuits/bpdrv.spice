@@ -1,6 +1,8 @@
 * BOTAQ bottom-plate drivers
 
-* Select buffer stage, kept small: it only drives switch gates of a few fF
+* Select buffer stage
+* 0.15u/0.3u drives up to 4.5 um of switch gate (about 10 fF) in 1 to 2 ns, far inside the
+* 1.56 us settling half, and keeps the select energy and crowbar charge small.
 .subckt bpdrv_inv A Y VDD VSS
 XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -30,6 +32,10 @@ XMP BP SELB VCM VDD sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6
 .ends bpdrv_sw_cm
 
 * REF, CM and GND drivers, widths scaled with the weight
+* Per unit capacitor: 1/16 um of REF PMOS, 1/8 um of each VCM transmission-gate half and
+* 1/32 um of GND NMOS, rounded to the 0.15u minimum. The REF and GND switches see the
+* full supply as overdrive; the VCM gate sees half of it, so it is twice as wide. The D9
+* step then settles to about 0.06 LSB at the next comparison at the slow corner (settle bench).
 .subckt bpdrv_rcg_w32 SELREF SELCM SELGND BP VREF VCM VDD VSS
 XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=2u
 XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=4u
