@@ -7,7 +7,7 @@ VVP ?= vvp
 INPUT ?= 0.3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test unit logic signoff clean
+.PHONY: all demo test unit logic rules signoff clean
 
 all: build/botaq_seq.vvp circuits/cdac.spice
 
@@ -35,6 +35,10 @@ unit:
 
 logic: build/botaq_seq_tb.vvp
 	$(VVP) -n build/botaq_seq_tb.vvp
+
+# LU.b and wide-metal spacing on the front-end layout, beside the kit's DRC
+rules: build/layout/frontend.gds
+	$(PYTHON) layout/rules.py build/layout/frontend.gds frontend
 
 signoff: all
 	@for config in $(CONFIGS); do \

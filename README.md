@@ -90,7 +90,8 @@ testbench, and then runs `signoff run` whole on each configuration in
 `make test`.
 
 The project needs these tools on the PATH: ngspice 45 (with its d_cosim and
-Icarus interface), Icarus Verilog, Python 3 with NumPy and pytest, and
+Icarus interface), Icarus Verilog, Python 3 with NumPy, pytest and the
+klayout package, and
 `signoff`, the sign-off command that judges every row against the locked
 limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that everything that failed is on the pending list.
@@ -143,6 +144,51 @@ conversion, and a source that absorbs energy on average counts as zero.
 Planted faults live in `tests/faults/` as patches that `signoff run` applies to
 a copy of the project.
 
+## Layout rules
+
+Two of the kit's rules are measured on the drawn layout by the project's own
+script, `layout/rules.py`, beside the kit's DRC deck. It reads a GDS, flattens
+the given top cell and prints its figures as `name = number` lines. `make
+rules` runs it on the front end:
+
+```
+python3 layout/rules.py build/layout/frontend.gds frontend
+```
+
+With `--netlist FILE` it also requires the SPICE netlist to hold the top cell
+as a subcircuit, which a sign-off command bench needs.
+
+| Figure | Meaning |
+|---|---|
+| lu_b_max_um | Largest distance from any point of an N+ area outside NWell to the nearest substrate tie (LU.b allows 20 um) |
+| lu_b_violations | N+ areas with some part farther than 20 um from every tie |
+| LAYER_wide_spacing_violations | Places where a wide line on LAYER has a neighbour closer than its rule |
+| LAYER_wide_space_min_um | Smallest space beside a wide line on LAYER, searched up to four times the rule |
+| wide_spacing_violations | Sum of the places over Metal1 to Metal5 and TopMetal2 |
+
+| Layer | Line wider than | Parallel run above | Space at least |
+|---|---|---|---|
+| Metal1 | 0.3 um | 1 um | 0.22 um |
+| Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| Metal1 to Metal5 | 10 um | 10 um | 0.6 um |
+| TopMetal2 | 5 um | 50 um | 5 um |
+
+N+ and substrate ties are derived as in the kit's deck. N+ is Activ (1/0) not
+under pSD (14/0) or the nSD block (7/21), a tie is Activ under pSD, and both
+count only outside NWell (31/0) and the PWell block (46/21). The distance is
+Euclidean and is found to 1 nm by growing the ties by a disk, so the middle of
+a strip between two ties is judged as well as its corners. A layout with no
+active area says so and reports 0 um. Active area without any N+ is an error,
+because it points to a wrong layer map, and N+ without any tie prints
+`lu_b_max_um = inf`, which sign-off reads as not measured. A missing or
+unreadable file, a missing top cell or a layout with none of Activ, Metal1 to
+Metal5 and TopMetal2 exits with status 1 and prints no figure.
+
+Note that the kit's deck checks the wide-line rules as a separation between a
+metal and its own wide part, and misses a gap whose two sides are both wide
+lines (two 1 um Metal2 lines 0.22 um apart pass it). The script checks without
+shielding, so it finds that gap and counts it once.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -151,5 +197,6 @@ a copy of the project.
 | rtl | The sequencer, its d_cosim wrapper and its testbench |
 | benches | ngspice decks, command benches and their measuring scripts |
 | signoff | The configuration, the locked limits copy and the pending list |
+| layout | The layout rule script |
 | tests | Unit tests, own cases and planted faults |
 | doc | The design review table and design notes |
