@@ -1,3 +1,4 @@
+# Layout rule script tests
 import math
 import os
 import re
