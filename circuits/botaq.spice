@@ -1,18 +1,15 @@
 * BOTAQ top level
 
-.subckt botaq VINP VINN VREF VCM VAQ CLK RST_N
-+ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD VSS
-
-* Sampled front end
-XFE VINP VINN TOPP TOPN
+* Bottom-plate drivers of both arrays
+* The references and supplies come first. ngspice 45 turns a port past the hundredth
+* into a parameter of the same name, so a late VDD would become {vdd}.
+.subckt botaq_drivers VREF VCM VAQ VDD VSS
 + BPM6 BPM5 BPM4 BPM3 BPM2 BPM1 BPM0 BPL6 BPL5 BPL4 BPL3 BPL2 BPL1 BPL0
 + BNM6 BNM5 BNM4 BNM3 BNM2 BNM1 BNM0 BNL6 BNL5 BNL4 BNL3 BNL2 BNL1 BNL0
-+ SMP VDD VSS frontend
-
-* Comparator
-XCMP TOPP TOPN CLK EN CMP CMPB VDD VSS comparator
-Ccmp_est CMP VSS 3f $ estimate: output routing to the sequencer
-Ccmpb_est CMPB VSS 3f $ estimate: output routing
++ PM6R PM6C PM6G PM5R PM5C PM5G PM4R PM4C PM4G PM3R PM3C PM3G PM2R PM2C PM2G PM1R PM1C PM1G PM0R PM0C PM0A PM0G
++ PL6R PL6C PL6G PL5R PL5C PL5G PL4R PL4C PL4G PL3R PL3C PL3G PL2R PL2C PL2G PL1R PL1C PL1G PL0R PL0C PL0A
++ NM6R NM6C NM6G NM5R NM5C NM5G NM4R NM4C NM4G NM3R NM3C NM3G NM2R NM2C NM2G NM1R NM1C NM1G NM0R NM0C NM0A NM0G
++ NL6R NL6C NL6G NL5R NL5C NL5G NL4R NL4C NL4G NL3R NL3C NL3G NL2R NL2C NL2G NL1R NL1C NL1G NL0R NL0C NL0A
 
 * P-side drivers
 XDPM6 PM6R PM6C PM6G BPM6 VREF VCM VDD VSS bpdrv_rcg_w32
@@ -45,6 +42,32 @@ XDNL3 NL3R NL3C NL3G BNL3 VREF VCM VDD VSS bpdrv_rcg_w4
 XDNL2 NL2R NL2C NL2G BNL2 VREF VCM VDD VSS bpdrv_rcg_w2
 XDNL1 NL1R NL1C NL1G BNL1 VREF VCM VDD VSS bpdrv_rcg_w1
 XDNL0 NL0R NL0C NL0A BNL0 VREF VCM VAQ VDD VSS bpdrv_l0
+.ends botaq_drivers
+
+* Converter
+.subckt botaq VINP VINN VREF VCM VAQ CLK RST_N
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD VSS
+
+* Sampled front end
+XFE VINP VINN TOPP TOPN
++ BPM6 BPM5 BPM4 BPM3 BPM2 BPM1 BPM0 BPL6 BPL5 BPL4 BPL3 BPL2 BPL1 BPL0
++ BNM6 BNM5 BNM4 BNM3 BNM2 BNM1 BNM0 BNL6 BNL5 BNL4 BNL3 BNL2 BNL1 BNL0
++ SMP VDD VSS frontend
+
+* Comparator
+XCMP TOPP TOPN CLK EN CMP CMPB VDD VSS comparator
+Ccmp_est CMP VSS 3f $ estimate: output routing to the sequencer
+Ccmpb_est CMPB VSS 3f $ estimate: output routing
+
+* Bottom-plate drivers
+XDRV VREF VCM VAQ VDD VSS
++ BPM6 BPM5 BPM4 BPM3 BPM2 BPM1 BPM0 BPL6 BPL5 BPL4 BPL3 BPL2 BPL1 BPL0
++ BNM6 BNM5 BNM4 BNM3 BNM2 BNM1 BNM0 BNL6 BNL5 BNL4 BNL3 BNL2 BNL1 BNL0
++ PM6R PM6C PM6G PM5R PM5C PM5G PM4R PM4C PM4G PM3R PM3C PM3G PM2R PM2C PM2G PM1R PM1C PM1G PM0R PM0C PM0A PM0G
++ PL6R PL6C PL6G PL5R PL5C PL5G PL4R PL4C PL4G PL3R PL3C PL3G PL2R PL2C PL2G PL1R PL1C PL1G PL0R PL0C PL0A
++ NM6R NM6C NM6G NM5R NM5C NM5G NM4R NM4C NM4G NM3R NM3C NM3G NM2R NM2C NM2G NM1R NM1C NM1G NM0R NM0C NM0A NM0G
++ NL6R NL6C NL6G NL5R NL5C NL5G NL4R NL4C NL4G NL3R NL3C NL3G NL2R NL2C NL2G NL1R NL1C NL1G NL0R NL0C NL0A
++ botaq_drivers
 
 * Sequencer, in Icarus through d_cosim
 * The bridges are the logic boundary: the sequencer is judged apart from the
