@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all demo test unit logic signoff clean
 
-all: build/botaq_seq.vvp circuits/cdac.spice
+all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp
 
 build/botaq_seq.vvp: rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv
 	mkdir -p build
@@ -21,6 +21,9 @@ build/botaq_seq_tb.vvp: rtl/botaq_seq_tb.sv rtl/botaq_seq_cosim.sv rtl/botaq_seq
 
 circuits/cdac.spice: circuits/gen_cdac.py
 	$(PYTHON) circuits/gen_cdac.py
+
+benches/steps.sp: benches/gen_steps.py
+	$(PYTHON) benches/gen_steps.py
 
 # One transistor-level conversion at the typical corner
 # signoff sim exits 1 here because a single input leaves the line rows unmeasured,

@@ -134,6 +134,7 @@ top-level instance still lists the 99 output nodes as one vector.
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
 | comparator | One mismatch sample's trip point at the real clock, with the array capacitance on the inputs | offset_mv |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
+| steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. | alpha, step_err_lsb |
 
 Benches feed the references through 100 ohm, the supply through 10 ohm, the
 inputs through 200 ohm and the clock through 50 ohm, with 2 ns edges. Power
