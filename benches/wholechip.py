@@ -59,28 +59,29 @@ def prepare_top(folder):
     return top
 
 
-def run(folder, name, body, steps=STEPS):
+def run(folder, name, body, steps=STEPS, top=True):
     """Write a deck around the header, the cells and the top level, and run it in its folder.
 
     body takes the transient's step and returns the deck's own lines. The
     kit's MOS models now and then return NaN in a Newton step and the run
     stops on a time-step failure, so such a run is repeated with the next
     step of the list; any other failure, or the last step failing, raises.
-    Returns the step that completed.
+    top=False leaves the top level and the sequencer out, for a block deck.
+    Returns the step that completed and its log.
     """
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder.mkdir(parents=True, exist_ok=True)
-    top = prepare_top(folder)
+    levels = f".include {prepare_top(folder)}\n\n{SOURCES}" if top else ""
     for attempt, step in enumerate(steps):
-        deck = f"* BOTAQ {name}\n.include {header}\n.include {netlist}\n.include {top}\n\n{SOURCES}\n{body(step)}.end\n"
+        deck = f"* BOTAQ {name}\n.include {header}\n.include {netlist}\n{levels}\n{body(step)}.end\n"
         (folder / f"{name}.sp").write_text(deck)
         log_path = folder / f"ngspice{attempt}.log"
         with open(log_path, "w") as log:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         text = log_path.read_text(errors="replace")
         if done.returncode == 0 and not SPICE_ERROR.search(text):
-            return step
+            return step, text
         if not STEP_FAILURE.search(text) or attempt == len(steps) - 1:
             raise RuntimeError(f"ngspice failed, see {log_path}")
         print(f"{name}: {folder.name} stopped on a time-step failure with a {step} step, repeated with {steps[attempt + 1]}",

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. Each finding below was worked
 as a concrete failing case, and the plan was changed before the first circuit.
-A second reading of the plan added case S1. The last column names the test or
-run that now covers the case, or says that it is not built yet.
+A second reading of the plan added case S1. The review of the first landing
+(cases R9 to R14) read the landed netlists and waveforms and worked each case
+with short decks at one corner. The last column names the test or run that now
+covers the case, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +86,56 @@ run that now covers the case, or says that it is not built yet.
        through the drivers and the reference resistance, against 0.25 LSB.
        Feeding the residuals to the SNDR model waits for the model.
      - Bench ``settle``, row ``dac_settle`` of the project's configuration
+   * - R9
+     - At the fast corner, with the plates floating at 1.32 V and 0 V, one
+       comparator evaluation left 0.89 mV on the plate at 0 V, against
+       0.02 mV with the comparator disabled. The first stage stayed on for the
+       whole high half after the decision, with the input PMOS channel near
+       VDD under a gate at 0 V.
+     - Serious
+     - A decision flag returns the first stage to reset once the latch has
+       regenerated and the output latch holds the decision. The T switch's
+       middle node stays at VDD (see the hold droop note).
+     - Row ``hold_droop`` and own row ``hold_budget`` (0.5 LSB, fast) of the
+       ``hold`` bench; rows ``comparator_offset`` and
+       ``comparator_offset_stretch``
+   * - R10
+     - One dummy's CM and AQ selects swapped at the top level, or a VAQ switch
+       that never conducts, takes away the D1 step and leaves 9 bits, while
+       every row passes.
+     - Serious
+     - A steps bench makes every move of the switching table through the top
+       level's drivers and compares each with alpha times its ideal size.
+     - Own row ``steps`` (0.25 LSB, every corner); fault
+       ``dummy_select_swap``
+   * - R11
+     - The whole-circuit solver settings (20 ns step ceiling, default
+       truncation tolerance) moved the comparator's trip point by 0.26 LSB
+       and its decision time from 15.9 ns to 19.9 ns.
+     - Serious
+     - Two inputs, one of them a fraction of an LSB from a code edge, were
+       converted with a 1 ns ceiling and ``trtol=1`` and with the whole-circuit
+       settings, and the settings under which the codes agree are used.
+     - The comparison in the note on the whole-circuit solver settings;
+       bench ``convert``
+   * - R12
+     - At plate reset after a +FS conversion the REF PMOS turns on one inverter
+       delay before the GND NMOS turns off, and a select state that is not
+       one-hot before reset shorts the references.
+     - Moderate
+     - Break before make in the drivers or in the selects, shown by a bench.
+     - Not built yet (``break_before_make`` pending)
+   * - R13
+     - Reset released inside the recovery window of a rising edge can leave
+       the cycle counter part-advanced, and the first code is wrong.
+     - Moderate
+     - Asynchronous assertion and release through two flops, with the
+       removal check in the flow.
+     - Not built yet (``reset_release`` pending)
+   * - R14
+     - The convert runs moved the comparator common mode by up to 6.2 mV from
+       D9 to D0, above the 3.5 mV of the Vaq steps alone, and no bench printed
+       it.
+     - Minor
+     - The convert bench prints the largest move at D1 and D0 from D9.
+     - Own row ``cm_step`` (33.75 mV, every corner) of the ``convert`` bench

@@ -1,9 +1,8 @@
-Comparator offset testbench
+* Comparator trip search
+* benches/comparator.py runs these lines after the corner's header, the cells and dcm.
 
-.param dcm=0
 .param vcm={vdd/2+dcm*vdd}
 .param period=3.125u
-.param vdd=1.2
 
 * Supply
 vsupply vdd 0 {vdd}
@@ -58,6 +57,9 @@ cwirebn cmpnb 0 2f
 .option trtol=1
 
 .control
+* Step ceiling, lowered by the bench when the kit's models stop a run
+set tstep = 20n
+
 * Save only what the search reads
 save v(outp) v(outn) v(clk) v(vdd)
 
@@ -98,7 +100,7 @@ while upper - lower gt resolution
   alter @vinp[pwl] = [ 0 $&after 3.2u $&after 3.21u $&after ]
   let after = -vtrial / 2
   alter @vinn[pwl] = [ 0 $&after 3.2u $&after 3.21u $&after ]
-  tran 20n 3.1u
+  tran $tstep 3.1u
   let last = length(time) - 1
   let high = v(outp)[last]
   let low = v(outn)[last]
@@ -129,7 +131,7 @@ if bracketed
   let before = -before
   let after = -after
   alter @vinn[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
-  tran 20n 6.4u
+  tran $tstep 6.4u
   meas tran clockrise when v(clk)=$&half rise=2
   meas tran outprise when v(outp)=$&half rise=1 td=3.2u
   meas tran heldlow find v(outp) at=4.65u
@@ -143,7 +145,7 @@ if bracketed
   let before = -before
   let after = -after
   alter @vinn[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
-  tran 20n 6.4u
+  tran $tstep 6.4u
   meas tran clockfall when v(clk)=$&half rise=2
   meas tran outnrise when v(outn)=$&half rise=1 td=3.2u
   meas tran heldhigh find v(outp) at=4.65u

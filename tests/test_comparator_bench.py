@@ -1,0 +1,35 @@
+import pytest
+
+import comparator
+
+
+def test_body_sets_dcm_and_step():
+    text = comparator.body(0.03125, "10n")
+    assert text.startswith(".param dcm=0.03125\n")
+    assert "set tstep = 10n" in text
+    assert "set tstep = 20n" not in text
+    assert text.count("tran $tstep") == 3
+    assert not text.rstrip().endswith(".end")
+
+
+def test_body_fails_without_step_line(tmp_path, monkeypatch):
+    search = tmp_path / "search.sp"
+    search.write_text("* search\n.control\ntran 20n 3.1u\n.endc\n.end\n")
+    monkeypatch.setattr(comparator, "SEARCH", search)
+    with pytest.raises(SystemExit):
+        comparator.body(0.0, "20n")
+
+
+def test_body_fails_without_end(tmp_path, monkeypatch):
+    search = tmp_path / "search.sp"
+    search.write_text("* search\n.control\nset tstep = 20n\n.endc\n")
+    monkeypatch.setattr(comparator, "SEARCH", search)
+    with pytest.raises(SystemExit):
+        comparator.body(0.0, "20n")
+
+
+def test_main_needs_dcm(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_DCM", raising=False)
+    with pytest.raises(SystemExit):
+        comparator.main()

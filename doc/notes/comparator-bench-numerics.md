@@ -34,3 +34,16 @@ Because most failures came at the falling clock edge, the search trials end at
 3.1 us, before that edge, and only the two timing trials cross it. The failures
 during regeneration remain. Trapezoidal integration, `rshunt`, a larger `gmin`,
 KLU and a 10 ns maximum step did not remove them.
+
+## Time-step failures repeated with a smaller step
+
+With the input pair at the kit's minimum length (the planted offset fault), one
+of 40 samples at the typical corner stopped with "Timestep too small" at the
+decision, and signoff counted the fault as not caught, because a void run is no
+failed figure. The same sample completed with a 10 ns or 5 ns ceiling. The
+comparator bench is now a command bench that writes the trip search of
+benches/comparator_search.sp after the corner's header and runs it like the
+whole-circuit benches: a run that stops on a time-step failure is repeated with
+a 10 ns and then a 5 ns ceiling, and the repeat is printed. Any other failure
+still fails the run. The figures of the 120 clean samples at the typical corner
+did not change.
