@@ -67,11 +67,4 @@ XMPM MID MIDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 * keeps the switch charge from pushing MID outside the rails at turn-off
 XCM MID VSS cap_cmim w=3u l=3u
 
-* Wire loads (estimates)
-CWBB BB VSS 20f
-CWBT BT VSS 5f
-CWG GATE VSS 3f
-CWOUT VOUT VSS 3f
-CWSMP SMP VSS 5f
-
 .ends bootstrap

@@ -7,11 +7,6 @@ UNIT = "w=4u l=4u"
 WEIGHTS = [32, 16, 8, 4, 2, 1, 1]
 PLATES = ["6", "5", "4", "3", "2", "1", "0"]
 
-# Estimated loads, dropped once the array is drawn
-TOP_WIRE_FF = 16
-BOTTOM_UNIT_FF = 1.0
-BOTTOM_WIRE_FF = 3.0
-
 
 def main():
     ports = " ".join(f"B{part}{plate}" for part in "ML" for plate in PLATES)
@@ -28,10 +23,7 @@ def main():
             lines.append(f"* {net}, {weight} C")
             for index in range(weight):
                 lines.append(f"XC{part}{plate}_{index} TOP {net} cap_cmim {UNIT}")
-            load = BOTTOM_UNIT_FF * weight + BOTTOM_WIRE_FF
-            lines.append(f"C{net}_est {net} 0 {load:g}f $ estimate: plate to substrate and routing")
     lines.append("")
-    lines.append(f"Ctop_est TOP 0 {TOP_WIRE_FF}f $ estimate: top-plate routing, 0.5 % of the array")
     lines.append(".ends cdac")
     target = pathlib.Path(__file__).with_name("cdac.spice")
     target.write_text("\n".join(lines) + "\n")
