@@ -4,12 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 VVP ?= vvp
+KLAYOUT ?= klayout
+KIT_KLAYOUT ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 INPUT ?= 0.3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test unit logic signoff clean
+.PHONY: all demo test unit logic layout picture signoff clean
 
-all: build/botaq_seq.vvp circuits/cdac.spice
+all: build/botaq_seq.vvp circuits/cdac.spice build/layout/frontend.gds
 
 build/botaq_seq.vvp: rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv
 	mkdir -p build
@@ -21,6 +23,19 @@ build/botaq_seq_tb.vvp: rtl/botaq_seq_tb.sv rtl/botaq_seq_cosim.sv rtl/botaq_seq
 
 circuits/cdac.spice: circuits/gen_cdac.py
 	$(PYTHON) circuits/gen_cdac.py
+
+# Front-end layout from its klayout.db script
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/frontend.py
+
+# Picture of the front end for the documents
+picture: doc/frontend.png
+
+doc/frontend.png: build/layout/frontend.gds layout/picture.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 
 # One transistor-level conversion at the typical corner
 # signoff sim exits 1 here because a single input leaves the line rows unmeasured,
