@@ -86,19 +86,33 @@ def read_nodes(path):
     return {name: data[:, column + 1] for column, name in enumerate(names)}
 
 
+def node_names(instance, node):
+    """An inner node's name in a schematic run, then in a run on the flat extracted front end.
+
+    signoff flattens the drawn cell and joins the levels below it with underscores,
+    so xfe.xswp.gate becomes xfe.xswp_gate.
+    """
+    top, _, inner = instance.partition(".")
+    names = [f"{instance}.{node}"]
+    if inner:
+        names.append(f"{top}.{inner.replace('.', '_')}_{node}")
+    return names
+
+
 def node_wave(waves, instance, ports, node):
     if node in ports:
         net = ports[node]
         if net is None:
             return 0.0
-        key = net
+        names = [net]
     elif node in ("0", "gnd"):
         return 0.0
     else:
-        key = f"{instance}.{node}"
-    if key not in waves:
-        raise ValueError(f"no waveform for node {key}")
-    return waves[key]
+        names = node_names(instance, node)
+    for name in names:
+        if name in waves:
+            return waves[name]
+    raise ValueError(f"no waveform for node {' or '.join(names)}")
 
 
 def device_stress(devices, waves, instances):

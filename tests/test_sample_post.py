@@ -144,6 +144,50 @@ def test_script_prints_known_figures(tmp_path):
     assert values["vds_max_v"] == pytest.approx(1.3, rel=1e-4)
 
 
+def flat_names(waves):
+    """The same waveforms under the names of a run on the extracted front end."""
+    return {name.replace("xfe.xswp.", "xfe.xswp_").replace("xfe.xswn.", "xfe.xswn_"): wave
+            for name, wave in waves.items()}
+
+
+def test_node_names_cover_schematic_and_extracted_runs():
+    assert sample_post.node_names("xfe.xswp", "gate") == ["xfe.xswp.gate", "xfe.xswp_gate"]
+    assert sample_post.node_names("xa.xb.xc", "n1") == ["xa.xb.xc.n1", "xa.xb_xc_n1"]
+    assert sample_post.node_names("xsw", "mid") == ["xsw.mid"]
+
+
+def test_script_reads_extracted_node_names(tmp_path):
+    inputs, held, bow = levels()
+    write_held(tmp_path, inputs, held)
+    waves = all_nodes()
+    waves["inn"] = np.array([0.0, 1.3, 0.0])
+    waves["xfe.xswn.gate"] = np.array([0.0, 0.0, 2.1])
+    write_nodes(tmp_path, flat_names(waves))
+    done = run(tmp_path)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert values["line_dev_lsb"] == pytest.approx(bow / (2.4 / 1024), rel=1e-4)
+    assert values["vgs_max_v"] == pytest.approx(2.1, rel=1e-4)
+    assert values["vgd_max_v"] == pytest.approx(2.1, rel=1e-4)
+    # MGD and MPG have GATE as a drain
+    assert values["vds_max_v"] == pytest.approx(2.1, rel=1e-4)
+    assert "largest vgs on xfe.xswn." in done.stdout
+
+
+def test_script_fails_on_missing_extracted_node(tmp_path):
+    inputs, held, _ = levels()
+    write_held(tmp_path, inputs, held)
+    waves = flat_names(all_nodes())
+    del waves["xfe.xswp_mid"]
+    write_nodes(tmp_path, waves)
+    done = run(tmp_path)
+    print(done.stderr)
+    assert done.returncode != 0
+    assert "xfe.xswp_mid" in done.stderr
+    assert "vgs_max_v" not in done.stdout
+
+
 @pytest.mark.parametrize("damage", ["missing", "short", "garbled", "unmeasured", "reordered"])
 def test_script_fails_on_bad_held_record(tmp_path, damage):
     inputs, held, _ = levels()
