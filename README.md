@@ -83,17 +83,18 @@ Then build everything from source and run the whole check:
 make test
 ```
 
-`make test` regenerates the capacitor arrays, builds the sequencer with Icarus,
-runs the unit tests of the measuring scripts and the sequencer's self-checking
-testbench, and then runs `signoff run` whole on each configuration in
-`signoff/`. `.ci/run` installs the Python packages into `build/venv` and calls
-`make test`.
+`make test` regenerates the capacitor arrays, draws the front-end layout,
+builds the sequencer with Icarus, runs the unit tests of the measuring scripts
+and the sequencer's self-checking testbench, and then runs `signoff run` whole
+on each configuration in `signoff/`. `.ci/run` installs the Python packages
+into `build/venv` and calls `make test`.
 
 The project needs these tools on the PATH: ngspice 45 (with its d_cosim and
-Icarus interface), Icarus Verilog, Python 3 with NumPy and pytest, and
-`signoff`, the sign-off command that judges every row against the locked
-limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
-OPEN` means that everything that failed is on the pending list.
+Icarus interface), Icarus Verilog, KLayout 0.30 with the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off
+command that judges every row against the locked limits. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
 
 ## Ports
 
@@ -143,13 +144,50 @@ conversion, and a source that absorbs energy on average counts as zero.
 Planted faults live in `tests/faults/` as patches that `signoff run` applies to
 a copy of the project.
 
+## Front-end layout
+
+`layout/frontend.py` draws the cell `frontend` with KLayout's Python module and
+writes `build/layout/frontend.gds` (`make layout`). It places the kit's PCells
+one device at a time and draws every wire itself. The bootstrap's transistors
+and capacitors are listed in two tables at the top of the script, so a device
+added to the schematic is added there and finds its own track. No GDS is
+committed. `signoff/frontend.toml` runs the kit's DRC deck on it, matches it
+against `circuits/frontend.spice` and runs the sample bench on its extracted
+netlist at every corner. `signoff/botaq.toml` simulates the same extracted
+netlist wherever a bench holds the front end.
+
+![Front-end layout](doc/frontend.png)
+
+The picture is drawn by `layout/picture.py` (`make picture`). The two arrays
+stand side by side, mirrored about the comparator's axis in the middle, so TOPP
+and TOPN see the same wiring. Each array holds its 128 units in 8 rows of 16 at
+a pitch of 5.45 um, inside a ring of edge units whose plates are shorted to VSS.
+Every group is placed common-centroid about its array's centre, and the four
+single units take the four middle places. TOP joins the units on TopMetal1
+along each row and up the column next to the axis, and leaves through a gap in
+the bottom row of the ring. Each column's bottom plates are collected on Metal4
+under the units and brought to a Metal3 bus above the ring. The bootstraps
+stand below the arrays at the input edge, transistors towards the axis and
+capacitors outward. Their nets run on Metal3 tracks with a VSS shield between
+each two, except between the nets of the boosted domain (BB, GATE, BT, YB),
+which move together.
+
+| Port | Metal | Place |
+|---|---|---|
+| BPM6..BPM0, BPL6..BPL0, BNM6..BNM0, BNL6..BNL0 | Metal2 | Top edge, above each array, where the drivers connect |
+| TOPP, TOPN | TopMetal1 | Where TOP leaves the ring, 8.2 um either side of the axis |
+| VINP, VINN | Metal4 | Bottom edge |
+| SMP, VDD | Metal3 | On the axis, on the bootstraps' tracks |
+| VSS | Metal4 | On the axis, between the rings and the bootstraps |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits | One block a file in SPICE; `cdac.spice` is typed out by `gen_cdac.py` |
+| layout | The front-end layout script and the script that draws its picture |
 | rtl | The sequencer, its d_cosim wrapper and its testbench |
 | benches | ngspice decks, command benches and their measuring scripts |
 | signoff | The configuration, the locked limits copy and the pending list |
 | tests | Unit tests, own cases and planted faults |
-| doc | The design review table and design notes |
+| doc | The design review table, design notes and the layout picture |
