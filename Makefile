@@ -4,12 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 VVP ?= vvp
+KLAYOUT ?= klayout
+KIT_KLAYOUT ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 INPUT ?= 0.3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test unit logic rules signoff clean
+.PHONY: all demo test unit logic layout picture rules signoff clean
 
-all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp
+all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp build/layout/frontend.gds
 
 build/botaq_seq.vvp: rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv
 	mkdir -p build
@@ -24,6 +26,19 @@ circuits/cdac.spice: circuits/gen_cdac.py
 
 benches/steps.sp: benches/gen_steps.py
 	$(PYTHON) benches/gen_steps.py
+
+# Front-end layout from its klayout.db script
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/frontend.py
+
+# Picture of the front end for the documents
+picture: doc/frontend.png
+
+doc/frontend.png: build/layout/frontend.gds layout/picture.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 
 # One transistor-level conversion at the typical corner
 # signoff sim exits 1 here because a single input leaves the line rows unmeasured,
