@@ -12,6 +12,10 @@ SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\
 
 # Transient steps to try in turn, see run()
 STEPS = ("20n", "10n", "5n")
+
+# Truncation tolerance of the comparator's own bench, so that its decisions in the whole
+# circuit agree with a 1 ns ceiling (see the note on the whole-circuit solver settings)
+SOLVER = ".option trtol=1\n"
 STEP_FAILURE = re.compile(r"timestep too small", re.I)
 
 SOURCES = """* Supply and references through their source resistance
@@ -72,7 +76,7 @@ def run(folder, name, body, steps=STEPS, top=True):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder.mkdir(parents=True, exist_ok=True)
-    levels = f".include {prepare_top(folder)}\n\n{SOURCES}" if top else ""
+    levels = f"{SOLVER}.include {prepare_top(folder)}\n\n{SOURCES}" if top else ""
     for attempt, step in enumerate(steps):
         deck = f"* BOTAQ {name}\n.include {header}\n.include {netlist}\n{levels}\n{body(step)}.end\n"
         (folder / f"{name}.sp").write_text(deck)

@@ -35,12 +35,13 @@ XMI4N MIDB SMPL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XMI4P MIDB SMPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Boost capacitor and its charge path
-* 486 fF against a gate load of about 36 fF (1.9 um2 of gate area, junctions, wiring)
+* 600 fF, about eleven times the gate node's load (1.9 um2 of gate area, junctions and the
+* drawn wiring, about 55 fF on the extracted layout)
 * 2u: discharges BB and its 380 fF MIM load in 1 to 2 ns, before EN falls
 XMC1 BB SMPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 0.15u/1u: recharges CB in well under a hold phase, with low off-leakage from BT
 XMC2 BT GATE VDD BT sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCB BT BB cap_cmim w=18u l=18u
+XCB BT BB cap_cmim w=20u l=20u
 
 * Gate boost
 * 0.5u: charges the two switch gates and their wiring (about 36 fF) from BT within a few

@@ -34,7 +34,7 @@ BOOTSTRAP_MOS = [
 
 # Bootstrap MIM capacitors from the outer edge inward: name, w, l (um), top plate, bottom plate
 BOOTSTRAP_CAPS = [
-    ("CB", 18.0, 18.0, "BT", "BB"),
+    ("CB", 20.0, 20.0, "BT", "BB"),
     ("CBB", 16.0, 16.0, "BB", "VSS"),
     ("CD", 6.0, 6.0, "SLOW", "VSS"),
     ("CL", 5.0, 5.0, "SMPL", "VSS"),
