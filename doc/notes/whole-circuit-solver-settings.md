@@ -1,0 +1,39 @@
+# Whole-circuit solver settings
+
+The whole-circuit runs of the convert and hold benches used a 20 ns step
+ceiling with ngspice's default truncation tolerance (trtol=7). With those
+settings the comparator's own deck moved its trip point from +0.02 mV to
++0.61 mV (0.26 LSB) and its decision time from 15.9 ns to 19.9 ns, so a code
+one residue of a quarter LSB from its edge could come out differently in the
+whole circuit.
+
+Three inputs were converted at the typical corner with the schematic front end
+(`signoff sim signoff/botaq.toml convert --corner typical --at input=X`) under
+three settings. The input +0.299074 FS was chosen from the +0.3 FS run so that
+the residue before the D0 decision is 0.1 LSB, which a 0.26 LSB trip shift
+would flip.
+
+| Input (FS) | Settings | Code | Residue before D0 | Note |
+|---|---|---|---|---|
+| +0.3 | 1 ns ceiling, trtol=1 | 667 | +0.574 LSB | 163,585 time points |
+| +0.3 | 20 ns ceiling, trtol=7 | 667 | +0.574 LSB | stopped at 81.25 us, repeated at 10 ns |
+| +0.3 | 20 ns ceiling, trtol=1 | 667 | +0.574 LSB | stopped at 81.25 us, repeated at 10 ns |
+| +0.299074 | 1 ns ceiling, trtol=1 | 667 | +0.101 LSB | |
+| +0.299074 | 20 ns ceiling, trtol=7 | 667 | +0.100 LSB | stopped at 81.25 us, repeated at 10 ns |
+| +0.299074 | 20 ns ceiling, trtol=1 | 667 | +0.100 LSB | stopped at 81.25 us, repeated at 10 ns |
+| -0.135714 | 1 ns ceiling, trtol=1 | 441 | +0.583 LSB | |
+| -0.135714 | 20 ns ceiling, trtol=1 | 441 | +0.582 LSB | completed at 20 ns, 15,972 time points |
+
+Every residue from D9 to D0 of the -0.135714 FS input agrees within 0.001 LSB
+between the two settings, and so do the codes of all three inputs. The whole
+circuit now runs with trtol=1, the comparator bench's own setting, which the
+note on the comparator bench's numerics shows to give the same trip points as
+a 0.5 ns ceiling, and
+keeps the ladder of 20 ns, 10 ns and 5 ns ceilings for runs that the kit's
+models stop.
+
+The 1 ns runs took 20 to 27 minutes of one core each on a loaded machine,
+against about 3 minutes for the others. Run side by side on one machine, the
+same conversion at a 10 ns ceiling took 160 s of CPU time with trtol=1 and
+158 s with trtol=7, and 219 s at a 5 ns ceiling, so the tighter tolerance costs
+nothing measurable.
