@@ -13,7 +13,7 @@ d_cosim.
               VREF  VCM  VAQ
                 |    |    |
    +------------+----+----+-----------------------------------+
-   |  28 bottom-plate drivers a side (REF / CM / AQ / GND)     |
+   |  14 bottom-plate drivers a side (REF / CM / AQ / GND)     |
    +----+-----------------------------------------------+------+
         | BPM6..0  BPL6..0                 BNM6..0  BNL6..0 |
    +----+------------------- front end ------------------+------+
@@ -130,12 +130,21 @@ top-level instance still lists the 99 output nodes as one vector.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts twice after a reset of 17.5 cycles and judges the second conversion. | monotonic, line_dev_lsb, power_uw, first_second_diff_lsb, top_min_v, top_max_v |
+| convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts twice after a reset of 17.5 cycles and judges the second conversion. The comparator common mode is read just before the D9, D1 and D0 comparisons. | monotonic, line_dev_lsb, power_uw, first_second_diff_lsb, top_min_v, top_max_v, cm_step_mv |
 | sample | The front end with the comparator and drivers as load samples 33 levels in a far-apart order | line_dev_lsb and the largest bootstrap device voltages |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
-| comparator | One mismatch sample's trip point at the real clock, with the array capacitance on the inputs | offset_mv |
+| comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, then the decision time at 0.6 mV of overdrive | offset_mv, decision_ns |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
 | steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. | alpha, step_err_lsb |
+
+| rules | The project's own measurement of LU.b and the wide-metal spacing on the drawn front end (see below) | lu_b_max_um, wide_spacing_violations |
+
+The whole-circuit benches and the comparator bench run ngspice with a 20 ns
+step ceiling and trtol=1, under which the codes of three test inputs agree
+with a 1 ns ceiling to 0.001 LSB of residue (`doc/notes`, whole-circuit solver
+settings). The kit's MOS models now and then stop a run with a time-step
+failure. Such a run is repeated with a 10 ns and then a 5 ns ceiling, and the
+bench prints the repeat.
 
 Benches feed the references through 100 ohm, the supply through 10 ohm, the
 inputs through 200 ohm and the clock through 50 ohm, with 2 ns edges. Power

@@ -14,3 +14,7 @@ The whole-circuit command benches now run with a 20 ns step, which is also
 faster, and repeat a run that stops on a time-step failure with a 10 ns step and
 then a 5 ns step. The bench prints each repeat. Any other failure, or a failure
 at the last step, still fails the bench.
+
+The runs now use trtol=1 (see the note on the whole-circuit solver settings).
+At the typical corner the 20 ns attempt of some inputs stops at 81.25 us, a
+rising clock edge, and the 10 ns repeat completes, so the ladder stays.
