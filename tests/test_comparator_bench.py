@@ -12,17 +12,13 @@ def test_body_sets_dcm_and_step():
     assert not text.rstrip().endswith(".end")
 
 
-def test_body_fails_without_step_line(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text", [
+    "* search\n.control\ntran 20n 3.1u\n.endc\n.end\n",
+    "* search\n.control\nset tstep = 20n\n.endc\n",
+])
+def test_body_fails_without_step_line_or_end(tmp_path, monkeypatch, text):
     search = tmp_path / "search.sp"
-    search.write_text("* search\n.control\ntran 20n 3.1u\n.endc\n.end\n")
-    monkeypatch.setattr(comparator, "SEARCH", search)
-    with pytest.raises(SystemExit):
-        comparator.body(0.0, "20n")
-
-
-def test_body_fails_without_end(tmp_path, monkeypatch):
-    search = tmp_path / "search.sp"
-    search.write_text("* search\n.control\nset tstep = 20n\n.endc\n")
+    search.write_text(text)
     monkeypatch.setattr(comparator, "SEARCH", search)
     with pytest.raises(SystemExit):
         comparator.body(0.0, "20n")

@@ -5,7 +5,9 @@ import sys
 import numpy as np
 import pytest
 
+import post_scripts
 import sample_post
+from post_scripts import figures
 
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "sample_post.py")
 
@@ -60,17 +62,7 @@ def all_nodes():
 
 
 def run(folder, vdd="1.2"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
-    return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
+    return post_scripts.run("sample_post.py", folder, vdd)
 
 
 def test_line_deviation_known_bow():

@@ -5,7 +5,9 @@ import sys
 import numpy as np
 import pytest
 
+import post_scripts
 import steps_post
+from post_scripts import figures
 
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "steps_post.py")
 CONVERSIONS = [(1, True), (1, False), (0, True), (0, False)]
@@ -50,17 +52,7 @@ def write(folder, rows):
 
 
 def run(folder, vdd="1.2"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
-    return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
+    return post_scripts.run("steps_post.py", folder, vdd)
 
 
 @pytest.mark.parametrize("bit, d9, decision, differential_lsb", [
