@@ -3,6 +3,11 @@
 
 import pathlib
 
+# Unit: 4 um x 4 um cap_cmim, about 25 fF.  MIM mismatch of 1 % / sqrt(area in
+# um2) (the plan's figure) gives a unit sigma of 0.25 % at 16 um2, which puts the
+# RMS mid-scale DNL of the 10-bit array near 0.08 LSB, far under the 0.5 LSB row;
+# 128 units a side then give about 3.2 pF, whose kT/C noise stays well under
+# the quantisation noise at VREF = 1.08 V.
 UNIT = "w=4u l=4u"
 WEIGHTS = [32, 16, 8, 4, 2, 1, 1]
 PLATES = ["6", "5", "4", "3", "2", "1", "0"]
