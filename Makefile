@@ -1,5 +1,7 @@
 # BOTAQ build and test
 
+# Benches and tests use the packages that .ci/setup installs in build/venv
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog

@@ -69,32 +69,35 @@ prints with their reasons.
 
 ## Getting started
 
-On a fresh machine with the tools listed below, run one transistor-level
-conversion at the typical corner (input +0.3 of full scale, under 2 minutes)
-and print its code:
+On a fresh machine with the tools listed below, set up the Python packages
+(and `make`, where apt can install it) and then build everything from source
+and run the whole check:
+
+```
+bash .ci/setup
+make test
+```
+
+`.ci/setup` installs NumPy, pytest and the klayout package into `build/venv`,
+which the Makefile puts first on the PATH. `make test` regenerates the
+capacitor arrays and the steps deck, draws the front-end layout, builds the
+sequencer with Icarus, runs the unit tests of the measuring scripts and the
+sequencer's self-checking testbench, and then runs `signoff run` whole on each
+configuration in `signoff/`. `.ci/run` is these two commands.
+
+To run one transistor-level conversion at the typical corner (input +0.3 of
+full scale, about 2 minutes) and print its code:
 
 ```
 make demo INPUT=0.3
 ```
 
-Then build everything from source and run the whole check:
-
-```
-make test
-```
-
-`make test` regenerates the capacitor arrays, draws the front-end layout,
-builds the sequencer with Icarus, runs the unit tests of the measuring scripts
-and the sequencer's self-checking testbench, and then runs `signoff run` whole
-on each configuration in `signoff/`. `.ci/run` installs the Python packages
-into `build/venv` and calls `make test`.
-
 The project needs these tools on the PATH: ngspice 45 (with its d_cosim and
 Icarus interface), Icarus Verilog, KLayout 0.30 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with NumPy, pytest and the klayout package, and
-`signoff`, the sign-off command that judges every row against the locked
-limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
-OPEN` means that everything that failed is on the pending list.
+`$PDK_ROOT`, Python 3, and `signoff`, the sign-off command that judges every
+row against the locked limits. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
 
 ## Ports
 
@@ -136,7 +139,6 @@ top-level instance still lists the 99 output nodes as one vector.
 | comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, then the decision time at 0.6 mV of overdrive | offset_mv, decision_ns |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
 | steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. | alpha, step_err_lsb |
-
 | rules | The project's own measurement of LU.b and the wide-metal spacing on the drawn front end (see below) | lu_b_max_um, wide_spacing_violations |
 
 The whole-circuit benches and the comparator bench run ngspice with a 20 ns
@@ -240,7 +242,6 @@ shielding, so it finds that gap and counts it once.
 | Folder | Contents |
 |---|---|
 | circuits | One block a file in SPICE; `cdac.spice` is typed out by `gen_cdac.py` |
-| layout | The front-end layout script and the script that draws its picture |
 | rtl | The sequencer, its d_cosim wrapper and its testbench |
 | benches | ngspice decks, command benches and their measuring scripts |
 | signoff | The configuration, the locked limits copy and the pending list |
