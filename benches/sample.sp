@@ -49,8 +49,11 @@ Rinn inn_src inn 200
 Vsmp smp_src 0 PULSE(0 {vdd} 2u 2n 2n 17.1855u 50u)
 Rsmp smp_src smp 500
 
-* Comparator clock runs; EN stays low, so the comparator loads the plates in its reset state
-Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n 1.5605u 3.125u)
+* Comparator held in its reset state as the plates' load
+* CLK stays low, because with EN low the clock gate holds the comparator in reset
+* either way. A running clock gave the same figure to 0.00001 LSB at the typical
+* corner (extracted front end) at twice the CPU time, 305 s against 162 s.
+Vclk clk_src 0 0
 Rclk clk_src clk 50
 Ven en_src 0 0
 Ren en_src en 1k

@@ -134,7 +134,7 @@ top-level instance still lists the 99 output nodes as one vector.
 | Bench | What it runs | Figures |
 |---|---|---|
 | convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts twice after a reset of 17.5 cycles and judges the second conversion. The comparator common mode is read just before the D9, D1 and D0 comparisons. | monotonic, line_dev_lsb, power_uw, first_second_diff_lsb, top_min_v, top_max_v, cm_step_mv |
-| sample | The front end with the comparator and drivers as load samples 33 levels in a far-apart order | line_dev_lsb and the largest bootstrap device voltages |
+| sample | The front end with the comparator (held in reset, CLK low) and the drivers as load samples 33 levels in a far-apart order | line_dev_lsb and the largest bootstrap device voltages |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
 | comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, then the decision time at 0.6 mV of overdrive | offset_mv, decision_ns |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
