@@ -13,6 +13,8 @@ clipped input. The row fails, but for the wrong reason.
 
 Fix: the patch now changes the pull-up's source in the schematic and in the
 layout script's device table alike, as a designer who typed VDD for BT in
-both would. The layout then matches the patched schematic, and the extracted
-netlist carries the fault into the sample bench. Regenerate the patch from a
-copy whenever its context lines change.
+both would, and the fault entry rebuilds the layout (`make layout`) in the
+copy, because signoff copies the built GDS and builds nothing itself. The
+layout then matches the patched schematic, and the extracted netlist carries
+the fault into the sample bench. Regenerate the patch from a copy whenever its
+context lines change.
