@@ -115,9 +115,9 @@ save v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
 + v(xfe.xswp.bt) v(xfe.xswp.gate) v(xfe.xswp.yb) v(xfe.xswp.mid)
 + v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb)
 + v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
-* A 500 ns step ceiling moved no held level by more than 1 uV against 200 ns
-* (typical corner, extracted front end) and took 102 s of CPU time against 162 s
-tran 500n 1621.25u
+* The 200 ns step ceiling stays, because 500 ns (1 uV from it on every held level)
+* stopped the bootstrap fault's fast-corner run on a time-step failure
+tran 200n 1621.25u
 
 * Record each level at the rising clock edge where D9 would be evaluated, 1.5625 us after SMP falls
 let input_wave = v(inp) - v(inn)
