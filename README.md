@@ -29,40 +29,69 @@ VINN ->| bootstrap |-- TOPN -- array N: M 32 16 8 4 2 1 1, L the same |
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was
-printed by one whole `signoff run signoff/botaq.toml` made for this landing on
-2026-12-24. Limits are the specification's.
+Every figure below was printed by the whole `signoff run signoff/botaq.toml`
+and `signoff run signoff/frontend.toml` at the end of one `.ci/run` on a clean
+clone, made on 2026-12-25. The front end (both bootstraps and both arrays) is
+drawn, and every bench that holds it simulates its extracted layout
+(capacitance only). The comparator and the drivers are simulated from their
+schematics with estimated wire loads, which is why signoff labels the rows of
+botaq.toml "met on the schematic". Limits are the specification's; rows marked
+own are the design's.
 
-| Row | Limit | Result | Where |
+| Row | Limit | Result (typical, slow, fast) | Netlist |
 |---|---|---|---|
-| Convert, monotonic | 1 | 1 | typical, slow, fast |
-| Convert, distance from the fitted line | at most 3 LSB | 0.39, 0.40, 0.39 LSB | typical, slow, fast |
-| Sample linearly | at most 0.5 LSB | 0.0059, 0.0048, 0.043 LSB | typical, slow, fast |
-| Hold droop, rail inputs | at most 1 LSB | 0.97 LSB | fast |
-| Comparator offset sigma, 40 samples | at most 3 mV | 2.06, 2.03, 2.00 mV | typical, at VCM - VREF/32, VCM, VCM + VREF/32 |
-| Comparator offset sigma, stretch | at most 2 mV | 2.06 mV, missed | typical |
-| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.108 uW | typical |
-| DAC settling after D9 (own row) | at most 0.25 LSB | 0.050, 0.045, 0.062 LSB | typical, slow, fast |
+| Convert, monotonic | 1 | 1, 1, 1 | extracted front end |
+| Convert, distance from the fitted line | at most 3 LSB | 0, 0, 0.43 LSB | extracted front end |
+| Sample linearly | at most 0.5 LSB | 0.012, 0.020, 0.043 LSB | extracted front end |
+| Hold droop, rail inputs | at most 1 LSB | 0.35 LSB (fast only) | extracted front end |
+| Hold budget (own) | at most 0.5 LSB | 0.35 LSB (fast only) | extracted front end |
+| Comparator offset sigma, 40 samples | at most 3 mV (stretch 2 mV) | 1.28, 1.26, 1.24 mV at VCM - VREF/32, VCM, VCM + VREF/32 (typical only) | schematic |
+| Comparator common-mode move at D1 and D0 (own) | at most 33.75 mV | 3.99, 3.56, 4.49 mV | extracted front end |
+| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.135 uW (typical only) | extracted front end |
+| DAC settling after D9 (own) | at most 0.25 LSB | 0.048, 0.044, 0.060 LSB | extracted front end |
+| Switching-table steps (own) | at most 0.25 LSB | 0.047, 0.040, 0.080 LSB | extracted front end |
+| Front end: DRC errors, LVS | 0, match | 0, match | layout |
+| Front end: LU.b distance (own) | at most 20 um | 2.62 um | layout |
+| Front end: wide-metal spacing (own) | 0 places | 0 | layout |
 | DAC DNL, SNDR, model agreement | | not built (model) | |
 | Sequencer bench, reset test, flow | | not built | |
 
-The eight convert inputs give codes 20, 161, 301, 441, 582, 722, 862 and
-1003 at the typical and fast corners (21 and 1002 at the ends at the slow
-corner), and the first and second conversions after reset agree exactly. The
-top plates stay between -0.081 V and 1.17 V at the typical corner. Power is
-0.081 uW at the slow corner and 0.39 uW at the fast corner, where leakage
-dominates. The hold droop is under its limit but above the
-0.5 LSB budget of the plan, and it is listed as open. Both planted faults are
-caught: the comparator input pair at the kit's minimum gate length raises the
-offset sigma to 6.03 mV, and the bootstrap gate driven from VDD raises the
-sampling deviation to 16.7 LSB at the typical corner and 84 LSB at the slow one.
+The comparator is held at VCM and at VCM plus and minus VREF/32, because the
+common mode of the last two decisions moves. The convert bench measures that
+move at 3.6 to 4.5 mV, far inside VREF/32 (33.75 mV at the lowest VREF), and
+the offset sigma agrees within 0.04 mV at all three common modes. The comparator
+decides 0.6 mV of overdrive in 19.8 to 25.6 ns over the 120 runs at the
+typical corner.
 
-That run took 14.6 minutes of wall time on 8 cores (97 minutes of CPU time),
-and the whole of `.ci/run` on a clean clone, which ends in the same run with
-the verdict SIGNOFF OPEN, took 17.2 minutes.
-One whole-circuit conversion run (157 us of transient, two conversions) costs
-1.6 minutes at the typical corner (`make demo`), and the convert bench runs its
-eight inputs in parallel, one core each, in about 2.5 minutes.
+The eight convert inputs give codes 18, 159, 300, 441, 582, 723, 864 and
+1005 at the typical and slow corners, each 141 codes apart, and the first and
+second conversions after reset agree exactly. The codes spread by 1/alpha,
+because the drawn array has a top-plate ratio alpha of 0.984 at the typical
+corner (0.986 slow, 0.983 fast, from the steps bench), against 0.990 on the
+schematic. Of the 100.6 fF of extracted TOP capacitance beside the units,
+71.7 fF lies to the side's own bottom plates and scales with the array, and
+26.6 fF (0.84 % of the array) lies to VSS, above the plan's 0.5 % share for
+wiring. The top plates stay between -0.102 V and 1.170 V at the typical
+corner. Power is 0.104 uW at the slow corner and 0.42 uW at the fast corner,
+where leakage dominates. The drawn front end occupies 201.1 um by 86.2 um
+(17,338 um2, 0.0173 mm2) and carries 1,792 fF of extracted wiring
+capacitance.
+
+Every planted fault is caught. The comparator input pair at the kit's
+minimum gate length raises the offset sigma to 4.84 to 4.86 mV. The bootstrap
+gate pull-up on VDD raises the sampling deviation to 20.8 to 88.6 LSB. One
+dummy's CM and AQ selects swapped at the top level raise the step error to
+2.00 to 2.05 LSB. One M6 unit wired to M5 in the layout script fails LVS.
+
+The whole `.ci/run` took 22.6 minutes of wall time on 8 cores and
+134.8 minutes of CPU time (the limit is 150), so a 2-core machine needs
+about 70 minutes. One whole-circuit conversion run (157 us of transient, two
+conversions) costs 2.9 minutes of CPU time at the typical corner on the
+extracted front end, against 1.6 minutes in the first landing. The
+extraction is not the cause: the same run on the schematic took 3.9 minutes,
+with one repeat after a time-step failure. The cause of the rise was not
+isolated; the truncation tolerance alone costs about 1 % (the note on the
+whole-circuit solver settings).
 
 Unmet and unbuilt items are listed in `signoff/pending`, which `signoff run`
 prints with their reasons.
@@ -86,7 +115,7 @@ sequencer's self-checking testbench, and then runs `signoff run` whole on each
 configuration in `signoff/`. `.ci/run` is these two commands.
 
 To run one transistor-level conversion at the typical corner (input +0.3 of
-full scale, about 2 minutes) and print its code:
+full scale, about 3 minutes) and print its code:
 
 ```
 make demo INPUT=0.3
