@@ -234,6 +234,9 @@ python3 layout/rules.py build/layout/frontend.gds frontend
 
 With `--netlist FILE` it also requires the SPICE netlist to hold the top cell
 as a subcircuit, which a sign-off command bench needs.
+In `signoff/frontend.toml` the bench is marked no_corners, yet signoff still
+judges its two rows at all three corners. The script reads only the GDS, so
+the three figures are equal (2.621 um and 0 places in the run above).
 
 | Figure | Meaning |
 |---|---|
