@@ -80,7 +80,7 @@ def convert(index, fraction, base, vdd):
 
 def main():
     base = pathlib.Path(wholechip.environment("SIGNOFF_DIR"))
-    vdd = float(wholechip.environment("SIGNOFF_VDD"))
+    vdd = wholechip.supply()
     single = os.environ.get("SIGNOFF_INPUT")
     inputs = [float(single)] if single else INPUTS
 

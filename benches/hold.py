@@ -82,7 +82,7 @@ def polarity(name, base, vdd):
 
 def main():
     base = pathlib.Path(wholechip.environment("SIGNOFF_DIR"))
-    vdd = float(wholechip.environment("SIGNOFF_VDD"))
+    vdd = wholechip.supply()
     names = ["high", "low"]
     with ThreadPoolExecutor(len(names)) as pool:
         results = list(pool.map(lambda name: polarity(name, base, vdd), names))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Sample bench figures: held-value line deviation and bootstrap device voltages."""
 
-import math
 import os
 import re
 import sys
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from wholechip import environment  # noqa: E402
+from wholechip import environment, supply  # noqa: E402
 
 LEVELS = 33
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "bootstrap.spice")
@@ -131,9 +130,7 @@ def device_stress(devices, waves, instances):
 
 def main():
     folder = environment("SIGNOFF_DIR")
-    vdd = float(environment("SIGNOFF_VDD"))
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise SystemExit(f"sample: SIGNOFF_VDD={vdd} is not a supply voltage")
+    vdd = supply()
 
     # Fit the held levels
     inputs, held = read_held(os.path.join(folder, "held.txt"))

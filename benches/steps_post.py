@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Steps bench figures: every switching-table move against alpha times its ideal size."""
 
-import math
 import os
 import sys
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from wholechip import environment  # noqa: E402
+from wholechip import environment, supply  # noqa: E402
 
 RECORDS = "steps.txt"
 COLUMNS = 8
@@ -130,9 +129,7 @@ def evaluate(moves, vref):
 
 def main():
     folder = environment("SIGNOFF_DIR")
-    vdd = float(environment("SIGNOFF_VDD"))
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise SystemExit(f"steps: SIGNOFF_VDD={vdd} is not a supply voltage")
+    vdd = supply()
     lsb = measure.lsb(vdd)
 
     # Read the moves

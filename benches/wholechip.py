@@ -1,5 +1,6 @@
 """Whole-circuit ngspice runs shared by the command benches."""
 
+import math
 import os
 import pathlib
 import re
@@ -35,6 +36,18 @@ def environment(name):
     if not value:
         raise SystemExit(f"${name} is not set; run this bench through signoff")
     return value
+
+
+def supply():
+    """The corner's supply voltage, which is also VREF."""
+    value = environment("SIGNOFF_VDD")
+    try:
+        vdd = float(value)
+    except ValueError:
+        vdd = math.nan
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise SystemExit(f"SIGNOFF_VDD={value} is not a supply voltage")
+    return vdd
 
 
 def clock_and_reset(reset_end):

@@ -118,19 +118,25 @@ def test_device_stress_fails_on_missing_node():
         sample_post.device_stress(devices, waves, {"xsw": PORTS})
 
 
-def test_script_prints_known_figures(tmp_path):
+def run_levels(folder, waves):
+    """Run the script on the bowed levels and the waveforms given; returns its figures and output."""
     inputs, held, bow = levels()
-    write_held(tmp_path, inputs, held)
-    # Only the N input and the P clock buffer output move, at different times
-    waves = all_nodes()
-    waves["inn"] = np.array([0.0, 1.3, 0.0])
-    waves["xfe.xswp.smpb"] = np.array([0.0, 0.0, 0.7])
-    write_nodes(tmp_path, waves)
-    done = run(tmp_path)
+    write_held(folder, inputs, held)
+    write_nodes(folder, waves)
+    done = run(folder)
     print(done.stdout, done.stderr)
     assert done.returncode == 0
     values = figures(done.stdout)
     assert values["line_dev_lsb"] == pytest.approx(bow / (2.4 / 1024), rel=1e-4)
+    return values, done.stdout
+
+
+def test_script_prints_known_figures(tmp_path):
+    # Only the N input and the P clock buffer output move, at different times
+    waves = all_nodes()
+    waves["inn"] = np.array([0.0, 1.3, 0.0])
+    waves["xfe.xswp.smpb"] = np.array([0.0, 0.0, 0.7])
+    values, _ = run_levels(tmp_path, waves)
     assert values["vgs_max_v"] == pytest.approx(0.7, rel=1e-4)
     assert values["vgd_max_v"] == pytest.approx(1.3, rel=1e-4)
     assert values["vds_max_v"] == pytest.approx(1.3, rel=1e-4)
@@ -149,22 +155,15 @@ def test_node_names_cover_schematic_and_extracted_runs():
 
 
 def test_script_reads_extracted_node_names(tmp_path):
-    inputs, held, bow = levels()
-    write_held(tmp_path, inputs, held)
     waves = all_nodes()
     waves["inn"] = np.array([0.0, 1.3, 0.0])
     waves["xfe.xswn.gate"] = np.array([0.0, 0.0, 2.1])
-    write_nodes(tmp_path, flat_names(waves))
-    done = run(tmp_path)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
-    values = figures(done.stdout)
-    assert values["line_dev_lsb"] == pytest.approx(bow / (2.4 / 1024), rel=1e-4)
+    values, output = run_levels(tmp_path, flat_names(waves))
     assert values["vgs_max_v"] == pytest.approx(2.1, rel=1e-4)
     assert values["vgd_max_v"] == pytest.approx(2.1, rel=1e-4)
     # MGD and MPG have GATE as a drain
     assert values["vds_max_v"] == pytest.approx(2.1, rel=1e-4)
-    assert "largest vgs on xfe.xswn." in done.stdout
+    assert "largest vgs on xfe.xswn." in output
 
 
 def test_script_fails_on_missing_extracted_node(tmp_path):
