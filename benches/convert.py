@@ -13,9 +13,11 @@ from wholechip import PERIOD  # noqa: E402
 
 INPUTS = [-0.95 + 1.9 * index / 7 for index in range(8)]
 
-RESET_END = 17.5 * PERIOD          # longer than a frame, released at a falling edge
+# Reset lasts 17 cycles inside the sequencer, longer than a frame. RST_N rises at a falling
+# edge and leaves the sequencer's two release flops at the second rising edge after it.
+RESET_END = 15.5 * PERIOD
 FRAME = 16 * PERIOD
-FIRST_START = 18 * PERIOD          # SMP rises at the first rising edge after reset
+FIRST_START = 18 * PERIOD          # SMP rises at the third rising edge after RST_N
 SECOND_START = FIRST_START + FRAME
 STOP = SECOND_START + FRAME + 0.5e-6
 # Power window: one frame holding exactly one plate reset, one SMP rise and one conversion

@@ -11,8 +11,8 @@ import measure  # noqa: E402
 import wholechip  # noqa: E402
 from wholechip import PERIOD  # noqa: E402
 
-RESET_END = 1.5 * PERIOD
-STOP = 18 * PERIOD + 0.2e-6        # just past the next SMP rise, after one whole conversion
+RESET_END = 0.5 * PERIOD           # SMP rises at 3 cycles, after the sequencer's two release flops
+STOP = 19 * PERIOD + 0.2e-6        # just past the next SMP rise, after one whole conversion
 SETTLE = 0.5e-6                    # after SMP falls, before the first plate moves
 GUARD = 0.3e-6                     # before SMP rises again, plates back at reset
 

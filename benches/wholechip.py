@@ -11,8 +11,12 @@ PERIOD = 3.125e-6
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                          r"mismatched xspice/co-simulator", re.I | re.M)
 
-# Transient steps to try in turn, see run()
-STEPS = ("20n", "10n", "5n")
+# Transient step ceilings to try in turn, see run()
+# Whole-circuit runs take 100 ns, under which every residue of a conversion agrees with
+# 20 ns to 0.0005 LSB at less than half the CPU time (note on the whole-circuit solver
+# settings). Block decks keep 20 ns.
+STEPS = ("100n", "20n", "10n")
+BLOCK_STEPS = ("20n", "10n", "5n")
 
 # Truncation tolerance of the comparator's own bench, so that its decisions in the whole
 # circuit agree with a 1 ns ceiling (see the note on the whole-circuit solver settings)
@@ -76,7 +80,7 @@ def prepare_top(folder):
     return top
 
 
-def run(folder, name, body, steps=STEPS, top=True):
+def run(folder, name, body, steps=None, top=True):
     """Write a deck around the header, the cells and the top level, and run it in its folder.
 
     body takes the transient's step and returns the deck's own lines. The
@@ -86,6 +90,8 @@ def run(folder, name, body, steps=STEPS, top=True):
     top=False leaves the top level and the sequencer out, for a block deck.
     Returns the step that completed and its log.
     """
+    if steps is None:
+        steps = STEPS if top else BLOCK_STEPS
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder.mkdir(parents=True, exist_ok=True)

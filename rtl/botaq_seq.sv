@@ -33,9 +33,24 @@ module botaq_seq (
   logic       convert;
   logic [9:1] decision;
 
-  // Count cycles on the rising edge
+  // Release reset through two flops
+  // RST_N is asserted at once but leaves the flops only after two rising edges, so a
+  // release inside the recovery window of an edge cannot advance part of the counter.
+  // The first stage may go metastable and has a whole cycle to resolve.
+  logic [1:0] release_sync;
+  logic       reset_n;
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (!rst_n)
+      release_sync <= 2'b00;
+    else
+      release_sync <= {release_sync[0], 1'b1};
+
+  assign reset_n = release_sync[1];
+
+  // Count cycles on the rising edge
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       cycle   <= 4'd15;
       running <= 1'b0;
       track   <= 1'b0;
@@ -74,8 +89,8 @@ module botaq_seq (
   // The falling-edge flops decode cycle from the rising-edge counter, so these
   // are half-cycle paths (1.56 us at 320 kHz). They need no exception beyond
   // timing both clock edges, and no path runs back to the rising edge.
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
       convert  <= 1'b0;
       done     <= 1'b0;
       dout     <= '0;
@@ -182,8 +197,8 @@ module botaq_seq (
       end
     end
 
-    always_ff @(negedge clk or negedge rst_n)
-      if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n)
+      if (!reset_n) begin
         m_level <= M_RESET;
         l_level <= L_RESET;
       end else if (running) begin

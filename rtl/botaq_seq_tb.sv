@@ -12,6 +12,9 @@ module botaq_seq_tb;
   localparam real UNITS  = 128.0;
   localparam int  REPORT_LIMIT = 20;
 
+  // Reset release offsets from a rising edge (ns), inside and outside a flop's recovery window
+  real release_offsets [7] = '{-1000.0, -1.0, -0.05, 0.0, 0.05, 1.0, 1562.5};
+
   // Select groups from the MSB of a side: M6..M0, then L6..L0
   localparam int GROUPS = 14;
   localparam int M0 = 6;
@@ -261,6 +264,29 @@ module botaq_seq_tb;
       fail($sformatf("plates not at reset %s", where));
   endtask
 
+  // Release reset at an offset from a rising edge and check that the frame starts whole
+  // The release passes two flops, so SMP rises at the third rising edge after it, or
+  // at the second when it coincides with an edge that the first flop already takes.
+  task automatic release_reset(input real offset);
+    realtime release_time;
+    int edges;
+    @(posedge clk);
+    #(PERIOD + offset);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    edges = 0;
+    while (smp !== 1'b1 && edges < 8) begin
+      @(posedge clk);
+      #1 edges++;
+    end
+    if (smp !== 1'b1)
+      fail($sformatf("SMP did not rise within 8 edges of a release %0.3f ns from an edge", offset));
+    else if (edges != 3 && !(offset == 0.0 && edges == 2))
+      fail($sformatf("SMP rose at rising edge %0d after a release %0.3f ns from an edge", edges, offset));
+    if (done_rise > release_time)
+      fail("DONE before the first frame after reset");
+  endtask
+
   // Stop a hung run
   initial begin
     #(2200.0 * 16.0 * PERIOD);
@@ -280,11 +306,7 @@ module botaq_seq_tb;
     check_outputs("reset");
     check_reset_state("during reset");
     #(4.0 * PERIOD);
-    rst_n = 1'b1;
-    release_time = $realtime;
-    @(posedge smp);
-    if ($realtime - release_time > PERIOD / 2.0)
-      fail("SMP did not rise at the first rising edge after reset");
+    release_reset(-PERIOD / 2.0);
 
     // Sweep the ramp, then both rails
     $display("botaq_seq_tb: ramp of 1024 codes");
@@ -309,19 +331,24 @@ module botaq_seq_tb;
     repeat (2) @(posedge clk);
     #(PERIOD / 4.0);
     check_reset_state("while reset held");
-    rst_n = 1'b1;
-    release_time = $realtime;
-    @(posedge smp);
-    if ($realtime - release_time > PERIOD)
-      fail("SMP did not rise at the first rising edge after reset");
-    if (done_rise > release_time)
-      fail("DONE before the first frame after reset");
+    release_reset(PERIOD / 4.0);
 
     // Convert after the second reset
     $display("botaq_seq_tb: conversions after reset");
     convert_input(-VREF + 700.5 * LSB, 700);
     convert_input(-VREF + 3.5 * LSB, 3);
     convert_input(VREF, 1023);
+
+    // Release reset close to the rising edge
+    $display("botaq_seq_tb: reset released at several offsets from a rising edge");
+    foreach (release_offsets[index]) begin
+      @(negedge smp);
+      repeat (2) @(posedge clk);
+      rst_n = 1'b0;
+      #1 check_reset_state("after reset");
+      release_reset(release_offsets[index]);
+      convert_input(-VREF + (real'(100 * index) + 37.5) * LSB, 100 * index + 37);
+    end
 
     $display("botaq_seq_tb: %0d conversions, %0d code mismatches", conversions, mismatches);
     $display("unknown_outputs = %0d", unknown);

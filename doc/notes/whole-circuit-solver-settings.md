@@ -37,3 +37,17 @@ against about 3 minutes for the others. Run side by side on one machine, the
 same conversion at a 10 ns ceiling took 160 s of CPU time with trtol=1 and
 158 s with trtol=7, and 219 s at a 5 ns ceiling, so the tighter tolerance costs
 nothing measurable.
+
+## 100 ns ceiling
+
+On the extracted front end the input +0.299074 FS was converted at the typical
+corner with a 20 ns and with a 100 ns ceiling, both with trtol=1
+(`signoff sim signoff/botaq.toml convert --corner typical --at input=0.299074`).
+Both gave code 667, and the differential top-plate value just before each of
+the ten comparisons of the judged conversion agreed within 0.0005 LSB
+(+153.0523 against +153.0519 LSB before D9, +0.4135 against +0.4131 LSB before
+D0). The 20 ns run stopped once on a time-step failure and was repeated at
+10 ns (233 s of CPU time, 23,824 time points); the 100 ns run completed at
+once in 105 s with 10,321 points. The truncation error test, not the ceiling,
+sets the step at the edges, so whole-circuit runs now start at 100 ns and fall
+back to 20 ns and 10 ns. The comparator's block deck keeps its 20 ns ladder.
