@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all demo test unit logic layout picture rules signoff clean
 
-all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp build/layout/frontend.gds
+all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp benches/sampler.sp build/layout/frontend.gds
 
 build/botaq_seq.vvp: rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv
 	mkdir -p build
@@ -28,6 +28,9 @@ circuits/cdac.spice: circuits/gen_cdac.py
 
 benches/steps.sp: benches/gen_steps.py
 	$(PYTHON) benches/gen_steps.py
+
+benches/sampler.sp: benches/gen_sampler.py benches/gen_steps.py
+	$(PYTHON) benches/gen_sampler.py
 
 # Front-end layout from its klayout.db script
 layout: build/layout/frontend.gds

@@ -7,7 +7,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
 import measure  # noqa: E402
+import model_sim  # noqa: E402
 import wholechip  # noqa: E402
 from wholechip import PERIOD  # noqa: E402
 
@@ -83,24 +85,39 @@ def convert(index, fraction, base, vdd):
 def main():
     base = pathlib.Path(wholechip.environment("SIGNOFF_DIR"))
     vdd = wholechip.supply()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     single = os.environ.get("SIGNOFF_INPUT")
     inputs = [float(single)] if single else INPUTS
 
-    print(f"convert: {len(inputs)} inputs at {os.environ.get('SIGNOFF_CORNER', '?')}, one ngspice each", flush=True)
-    with ThreadPoolExecutor(len(inputs)) as pool:
+    # Convert on transistors, and run the model's blocks beside them
+    print(f"convert: {len(inputs)} inputs at {corner}, one ngspice each", flush=True)
+    with ThreadPoolExecutor(len(inputs) + 1) as pool:
         jobs = [pool.submit(convert, index, fraction, base, vdd) for index, fraction in enumerate(inputs)]
+        model_job = None if single else pool.submit(blocks.run_blocks, base / "blocks", vdd)
         results = [job.result() for job in jobs]
+        model = model_job.result() if model_job else None
 
     for fraction, (first, second, watts, low, high, cm_move) in zip(inputs, results):
         print(f"convert: input {fraction:+.4f} FS gives {second} (first conversion {first}), "
               f"{watts * 1e6:.4f} uW, plates {low:.3f} V to {high:.3f} V, "
               f"common mode {cm_move * 1e3:+.2f} mV at D1 and D0", flush=True)
     if single:
+        print("convert: a single input runs no model")
         print(f"code = {results[0][1]}")
         return
 
+    # Convert the same inputs with the model
+    parameters, report = model
+    blocks.print_report(parameters, report)
+    path = base / "model.params"
+    blocks.write_parameters(path, parameters, corner)
+    modelled = model_sim.convert(path, [fraction * vdd for fraction in inputs], base / "model")
+
     firsts = [result[0] for result in results]
     seconds = [result[1] for result in results]
+    for fraction, transistor, code in zip(inputs, seconds, modelled):
+        print(f"convert: input {fraction:+.4f} FS gives {transistor} on transistors and {code} in the model",
+              flush=True)
     print(f"monotonic = {measure.monotonic(seconds)}")
     print(f"line_dev_lsb = {measure.line_deviation(inputs, seconds):.4f}")
     print(f"power_uw = {sum(result[2] for result in results) / len(results) * 1e6:.5f}")
@@ -108,7 +125,12 @@ def main():
     print(f"top_min_v = {min(result[3] for result in results):.4f}")
     print(f"top_max_v = {max(result[4] for result in results):.4f}")
     print(f"cm_step_mv = {max(abs(result[5]) for result in results) * 1e3:.3f}")
+    print(f"model_dev_lsb = {measure.largest_difference(modelled, seconds):g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (blocks.BlockError, model_sim.ModelError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        sys.exit(1)
