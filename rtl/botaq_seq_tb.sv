@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// BOTAQ sequencer testbench
+// BOTAQ sequencer testbench against the model
 
 module botaq_seq_tb;
 
@@ -7,9 +7,7 @@ module botaq_seq_tb;
   localparam real PERIOD = 3125.0;
   localparam real VREF   = 1.2;
   localparam real VCM    = VREF / 2.0;
-  localparam real VAQ    = VREF / 4.0;
   localparam real LSB    = 2.0 * VREF / 1024.0;
-  localparam real UNITS  = 128.0;
   localparam int  REPORT_LIMIT = 20;
 
   // Reset release offsets from a rising edge (ns), inside and outside a flop's recovery window
@@ -22,7 +20,7 @@ module botaq_seq_tb;
 
   logic clk = 1'b0;
   logic rst_n;
-  logic cmp = 1'b0;
+  logic cmp;
   wire [12:0] q_control;
   wire [21:0] q_p_m;
   wire [20:0] q_p_l;
@@ -58,11 +56,22 @@ module botaq_seq_tb;
   bit   checking    = 1'b0;
   real  vinp        = VCM;
   real  vinn        = VCM;
-  real  charge [2];
   int   comparisons = 0;
   bit   decisions [10];
   realtime smp_rise = 0.0;
   realtime done_rise = 0.0;
+
+  // Analog side of the model, run with the ideal parameter file (+params)
+  botaq_analog model (
+    .clk   (clk),
+    .smp   (smp),
+    .en    (en),
+    .sel_p (sel_p),
+    .sel_n (sel_n),
+    .vinp  (vinp),
+    .vinn  (vinn),
+    .cmp   (cmp)
+  );
 
   task automatic fail(input string message);
     failures++;
@@ -97,43 +106,8 @@ module botaq_seq_tb;
     return levels[1];
   endfunction
 
-  function automatic real group_weight(input int group);
-    int bit_index;
-    bit_index = group <= M0 ? M0 - group : L0 - group;
-    return bit_index == 0 ? 1.0 : real'(1 << (bit_index - 1));
-  endfunction
-
-  function automatic real group_voltage(input int side, input int group);
-    case (group_levels(side, group))
-      4'b1000: return VREF;
-      4'b0100: return VCM;
-      4'b0010: return VAQ;
-      default: return 0.0;
-    endcase
-  endfunction
-
-  function automatic real side_input(input int side);
-    return side == 0 ? vinp : vinn;
-  endfunction
-
   function automatic bit one_hot(input logic [3:0] levels);
     return levels == 4'b1000 || levels == 4'b0100 || levels == 4'b0010 || levels == 4'b0001;
-  endfunction
-
-  // Sum weighted bottom-plate voltages
-  function automatic real plate_sum(input int side);
-    real sum;
-    sum = 0.0;
-    for (int group = 0; group < GROUPS; group++)
-      sum += group_weight(group) * group_voltage(side, group);
-    return sum;
-  endfunction
-
-  // Top plate, ideal array with no parasitics
-  function automatic real top_voltage(input int side);
-    if (smp)
-      return side_input(side);
-    return (charge[side] + plate_sum(side)) / UNITS;
   endfunction
 
   // Return inside a loop crashes vvp, so the result is accumulated instead
@@ -194,14 +168,12 @@ module botaq_seq_tb;
 
   always @(negedge smp)
     if (checking) begin
-      for (int side = 0; side < 2; side++)
-        charge[side] = UNITS * side_input(side) - plate_sum(side);
       if ($realtime - smp_rise != 5.5 * PERIOD)
         fail($sformatf("SMP high for %0.1f ns", $realtime - smp_rise));
       comparisons = 0;
     end
 
-  // Compare on the rising edge, hold through the low phase
+  // Record the model's decision just after the rising edge
   always @(posedge clk)
     if (checking && en === 1'b1) begin
       #1;
@@ -220,7 +192,6 @@ module botaq_seq_tb;
         if (actual_aq !== expected_aq)
           fail($sformatf("Vaq selects PL0 PM0 NL0 NM0 = %b, expected %b at comparison %0d",
                          actual_aq, expected_aq, comparisons));
-        cmp = top_voltage(0) > top_voltage(1);
         decisions[9 - comparisons] = cmp;
         comparisons++;
       end
@@ -353,9 +324,9 @@ module botaq_seq_tb;
     $display("botaq_seq_tb: %0d conversions, %0d code mismatches", conversions, mismatches);
     $display("unknown_outputs = %0d", unknown);
     $display("failures = %0d", failures);
-    if (failures != 0)
+    if (failures != 0 && !$test$plusargs("figures"))
       $fatal(1, "botaq_seq_tb: %0d checks failed", failures);
-    $display("botaq_seq_tb: pass");
+    $display("botaq_seq_tb: %s", failures == 0 ? "pass" : "fail");
     $finish;
   end
 
