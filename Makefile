@@ -7,21 +7,32 @@ SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 VVP ?= vvp
 KLAYOUT ?= klayout
+VERILATOR ?= verilator
 KIT_KLAYOUT ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 INPUT ?= 0.3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test unit logic logic-reset layout picture plots rules signoff clean
+.PHONY: all demo test unit logic logic-reset model model-test layout picture plots rules signoff clean
 
-all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp benches/sampler.sp build/layout/frontend.gds
+all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp benches/sampler.sp build/layout/frontend.gds \
+     build/model/botaq_model
 
 build/botaq_seq.vvp: rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
-build/botaq_seq_tb.vvp: rtl/botaq_seq_tb.sv rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv
+# Real-number model, with the sequencer first and the packages before their users
+MODEL_ANALOG := model/botaq_plates_pkg.sv model/botaq_text_pkg.sv model/botaq_random.sv \
+                model/botaq_params.sv model/botaq_analog.sv
+MODEL_SOURCES := rtl/botaq_seq.sv $(MODEL_ANALOG) model/botaq_model.sv model/botaq_energy.sv \
+                 model/botaq_dnl_search.sv model/botaq_model_run.sv
+MODEL_TEST_SOURCES := model/botaq_random.sv model/botaq_energy.sv model/botaq_dnl_search.sv \
+                      tests/model/reference_sar.sv tests/model/botaq_model_test.sv
+VERILATOR_FLAGS := --binary --timing --build-jobs 1
+
+build/botaq_seq_tb.vvp: rtl/botaq_seq_tb.sv rtl/botaq_seq_cosim.sv rtl/botaq_seq.sv $(MODEL_ANALOG)
 	mkdir -p build
-	$(IVERILOG) -g2012 -Wall -o $@ $^
+	$(IVERILOG) -g2012 -Wall -s botaq_seq_tb -o $@ $^
 
 build/botaq_reset_tb.vvp: rtl/botaq_reset_tb.sv rtl/botaq_seq.sv
 	mkdir -p build
@@ -29,6 +40,33 @@ build/botaq_reset_tb.vvp: rtl/botaq_reset_tb.sv rtl/botaq_seq.sv
 
 circuits/cdac.spice: circuits/gen_cdac.py
 	$(PYTHON) circuits/gen_cdac.py
+
+model: build/model/botaq_model
+
+build/model/botaq_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module botaq_model_run -Mdir build/model/botaq_model.dir \
+	  -o ../botaq_model $^
+
+build/model/botaq_model_test: $(MODEL_TEST_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module botaq_model_test \
+	  -Mdir build/model/botaq_model_test.dir -o ../botaq_model_test $^
+
+build/model/botaq_model.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -s botaq_model_run -o $@ $^
+
+build/model/botaq_model_test.vvp: $(MODEL_TEST_SOURCES)
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -s botaq_model_test -o $@ $^
+
+MODEL_BUILDS := build/model/botaq_model build/model/botaq_model_test \
+                build/model/botaq_model.vvp build/model/botaq_model_test.vvp
+
+model-test: $(MODEL_BUILDS)
+	bash tests/model/run_tests.sh verilator
+	bash tests/model/run_tests.sh icarus
 
 benches/steps.sp: benches/gen_steps.py
 	$(PYTHON) benches/gen_steps.py
@@ -70,7 +108,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 logic: build/botaq_seq_tb.vvp
-	$(VVP) -n build/botaq_seq_tb.vvp
+	$(VVP) -n build/botaq_seq_tb.vvp +params=tests/cases/ideal.params
 
 # Reset test; the reset bench passes +figures, so that a miss prints its count and exits 0
 logic-reset: build/botaq_reset_tb.vvp
@@ -86,7 +124,7 @@ signoff: all
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: all unit logic logic-reset signoff
+test: all unit logic logic-reset model-test signoff
 
 clean:
 	rm -rf build
