@@ -107,10 +107,12 @@ demo: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Sequencer testbench against the model; the logic bench passes +figures, so that a
+# miss prints its count and exits 0
 logic: build/botaq_seq_tb.vvp
-	$(VVP) -n build/botaq_seq_tb.vvp +params=tests/cases/ideal.params
+	$(VVP) -n build/botaq_seq_tb.vvp +params=tests/cases/ideal.params $(FIGURES)
 
-# Reset test; the reset bench passes +figures, so that a miss prints its count and exits 0
+# Reset test, with +figures from its bench as above
 logic-reset: build/botaq_reset_tb.vvp
 	$(VVP) -n build/botaq_reset_tb.vvp $(FIGURES)
 

@@ -39,6 +39,9 @@ CONVERSION = 10 * PERIOD
 DROOP_WINDOW = 8 * PERIOD
 NOISE_FREQUENCY = 1e6
 
+# Mismatch draws and comparator noise of the model
+SEED = 1
+
 GROUPS = [f"{part}{plate}" for part in "ml" for plate in range(6, -1, -1)]
 WEIGHTS = {6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
 ARRAY = 2 * sum(WEIGHTS.values())
@@ -290,6 +293,7 @@ def run_blocks(base, vdd):
     parameters["droop_d0_v"], parameters["droop_d1"] = droop_fit(held, start, end)
     parameters["settle_residual"] = settle_residual(measures(results["settle"]), vdd, alpha)
     parameters["unit_sigma"] = sigma
+    parameters["seed"] = SEED
 
     report = {
         "alpha": alpha,
@@ -306,7 +310,8 @@ def write_parameters(path, parameters, corner):
     """The model's parameter file, one name and value a line."""
     lines = [f"# BOTAQ model parameters from the block runs at the {corner} corner",
              "# Written by benches/blocks.py"]
-    lines += [f"{name} {value:.9g}" for name, value in parameters.items()]
+    lines += [f"{name} {value}" if isinstance(value, int) else f"{name} {value:.9g}"
+              for name, value in parameters.items()]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
