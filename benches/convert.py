@@ -107,10 +107,13 @@ def main():
         return
 
     # Convert the same inputs with the model
+    # The model's comparator noise is left out here, because ngspice's devices are silent
+    # in a transient, so the transistor codes hold no noise either.
     parameters, report = model
     blocks.print_report(parameters, report)
     path = base / "model.params"
-    blocks.write_parameters(path, parameters, corner)
+    blocks.write_parameters(path, {**parameters, "comp_noise_v": 0.0}, corner)
+    print("convert: the model converts without comparator noise, like the transient", flush=True)
     modelled = model_sim.convert(path, [fraction * vdd for fraction in inputs], base / "model")
 
     firsts = [result[0] for result in results]

@@ -129,9 +129,13 @@ covers the case, or says that it is not built yet.
      - Reset released inside the recovery window of a rising edge can leave
        the cycle counter part-advanced, and the first code is wrong.
      - Moderate
-     - Asynchronous assertion and release through two flops, with the
-       removal check in the flow.
-     - Not built yet (``reset_release`` pending)
+     - Reset is asserted asynchronously and released through two rising-edge
+       flops, so the counter and the plate registers leave reset a whole cycle
+       after the release, whatever its offset from the edge.
+     - Bench ``logic`` releases reset at seven offsets from a rising edge
+       (-1000, -1, -0.05, 0, +0.05, +1 and +1562.5 ns) and requires SMP at the
+       third edge and an exact code; bench ``logic_reset`` (power-up with
+       every flop unknown); the removal and recovery checks of bench ``flow``
    * - R14
      - The convert runs moved the comparator common mode by up to 6.2 mV from
        D9 to D0, above the 3.5 mV of the Vaq steps alone, and no bench printed
