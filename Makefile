@@ -11,7 +11,7 @@ KIT_KLAYOUT ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 INPUT ?= 0.3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test unit logic layout picture rules signoff clean
+.PHONY: all demo test unit logic flow layout picture rules signoff clean
 
 all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp build/layout/frontend.gds
 
@@ -55,6 +55,10 @@ unit:
 
 logic: build/botaq_seq_tb.vvp
 	$(VVP) -n build/botaq_seq_tb.vvp
+
+# Sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # LU.b and wide-metal spacing on the front-end layout, beside the kit's DRC
 rules: build/layout/frontend.gds

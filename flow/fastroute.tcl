@@ -1,0 +1,6 @@
+# Global routing layers
+
+# Derate every layer's capacity by 0.3, against the platform's 0.05, so that
+# detailed routing finds room and converges quickly.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
