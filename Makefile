@@ -12,7 +12,7 @@ KIT_KLAYOUT ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 INPUT ?= 0.3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test unit logic logic-reset model model-test layout picture plots rules signoff clean
+.PHONY: all demo test unit logic logic-reset model model-test flow layout picture plots rules signoff clean
 
 all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp benches/sampler.sp build/layout/frontend.gds \
      build/model/botaq_model
@@ -115,6 +115,10 @@ logic: build/botaq_seq_tb.vvp
 # Reset test, with +figures from its bench as above
 logic-reset: build/botaq_reset_tb.vvp
 	$(VVP) -n build/botaq_reset_tb.vvp $(FIGURES)
+
+# Sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # LU.b and wide-metal spacing on the front-end layout, beside the kit's DRC
 rules: build/layout/frontend.gds
