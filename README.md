@@ -107,24 +107,27 @@ bash .ci/setup
 make test
 ```
 
-`.ci/setup` installs NumPy, pytest and the klayout package into `build/venv`,
-which the Makefile puts first on the PATH. `make test` regenerates the
-capacitor arrays and the steps deck, draws the front-end layout, builds the
-sequencer with Icarus, runs the unit tests of the measuring scripts and the
-sequencer's self-checking testbench, and then runs `signoff run` whole on each
+`.ci/setup` installs NumPy, pytest, matplotlib and the klayout package into
+`build/venv`, which the Makefile puts first on the PATH. `make test`
+regenerates the capacitor arrays and the steps and sampler decks, draws the
+front-end layout, builds the sequencer with Icarus and the model with
+Verilator, runs the unit tests of the measuring scripts, the sequencer's
+testbench against the model, its reset test and the model's own tests in
+Verilator and in Icarus, and then runs `signoff run` whole on each
 configuration in `signoff/`. `.ci/run` is these two commands.
 
 To run one transistor-level conversion at the typical corner (input +0.3 of
-full scale, about 3 minutes) and print its code:
+full scale, about 2 minutes of one core) and print its code:
 
 ```
 make demo INPUT=0.3
 ```
 
 The project needs these tools on the PATH: ngspice 45 (with its d_cosim and
-Icarus interface), Icarus Verilog, KLayout 0.30 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3, and `signoff`, the sign-off command that judges every
-row against the locked limits. Only a run whose last line is `SIGNOFF PASS` is
+Icarus interface), Icarus Verilog 13, Verilator 5, Yosys with read_slang and
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout 0.30 with
+the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off
+command that judges every row against the locked limits. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -135,7 +138,7 @@ list.
 | VINP, VINN | input | Differential input, each 0 V to VREF, common mode VREF/2 |
 | VREF, VCM, VAQ | input | References, VREF = VDD, VCM = VREF/2, VAQ = VREF/4 |
 | CLK | input | 320 kHz clock, 16 cycles a sample |
-| RST_N | input | Active-low reset; release it away from a rising clock edge |
+| RST_N | input | Active-low reset, asserted at once and released through two flops, so it may be released at any time |
 | DOUT9..DOUT0 | output | Offset-binary code, 0 at -FS and 1023 at +FS |
 | DONE | output | High for one cycle when DOUT changes |
 | VDD, VSS | supply | 1.2 V nominal (1.08 V to 1.32 V) |
@@ -152,7 +155,10 @@ sequencer registers the decision at the falling edge and sets the new driver
 selects, and the array settles during the low half. At the falling edge that
 registers D0 the plates return to their reset state (every M plate at VSS,
 every L plate at VREF) and DOUT is updated. Reset holds SMP low and the plates
-at reset, so the first conversion after reset is valid.
+at reset, so the first conversion after reset is valid. The release of RST_N
+passes two rising-edge flops, so the first frame starts at the third rising
+edge after the release (at the second, when the release coincides with an
+edge that the first flop takes).
 
 The sequencer leaves d_cosim through five output ports of at most 22 bits,
 because the Icarus interface of d_cosim passes at most 32 bits a port. The
@@ -162,20 +168,26 @@ top-level instance still lists the 99 output nodes as one vector.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts twice after a reset of 17.5 cycles and judges the second conversion. The comparator common mode is read just before the D9, D1 and D0 comparisons. | monotonic, line_dev_lsb, power_uw, first_second_diff_lsb, top_min_v, top_max_v, cm_step_mv |
+| convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts twice after a reset of 17 cycles and judges the second conversion. The comparator common mode is read just before the D9, D1 and D0 comparisons. Beside them the bench makes the model's block runs at its corner and converts the same inputs with the model, without comparator noise because the transient has none. | monotonic, line_dev_lsb, power_uw, first_second_diff_lsb, top_min_v, top_max_v, cm_step_mv, model_dev_lsb |
+| model | The model's block runs at the corner (below), then the model in Verilator: 500 mismatch draws at the kit's unit sigma, a 4096-point coherent sine at 2039/4096 of the sample rate and -0.5 dBFS, and the switching energy over all 1024 codes | dnl_mid_rms_lsb, sndr_db, alpha, comp_offset_mv, comp_noise_mv, settle_residual, energy_cvref2, energy_reset_cvref2 |
 | sample | The front end with the comparator (held in reset, CLK low) and the drivers as load samples 33 levels in a far-apart order | line_dev_lsb and the largest bootstrap device voltages |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
 | comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, then the decision time at 0.6 mV of overdrive | offset_mv, decision_ns |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
 | steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. | alpha, step_err_lsb |
+| logic | The sequencer's testbench in Icarus around the model's analog side with the ideal parameter file: exact codes over a 1024-step ramp and both rails, the four Vaq selects against the truth table in every conversion, one-hot selects, DONE and SMP timing, and resets released at seven offsets from a rising edge | failures, unknown_outputs |
+| logic_reset | The reset test in Icarus: power-up with every flop and RST_N unknown, resets asserted mid-frame and released near and away from a rising edge, and a pulse shorter than a cycle, counting unknown output bits at both edges | unknown_outputs |
+| flow | The sequencer through the stock OpenROAD flow on ihp-sg13g2 (see below) | violations, slack_slow_ns, slack_fast_ns |
 | rules | The project's own measurement of LU.b and the wide-metal spacing on the drawn front end (see below) | lu_b_max_um, wide_spacing_violations |
 
-The whole-circuit benches and the comparator bench run ngspice with a 20 ns
-step ceiling and trtol=1, under which the codes of three test inputs agree
-with a 1 ns ceiling to 0.001 LSB of residue (`doc/notes`, whole-circuit solver
-settings). The kit's MOS models now and then stop a run with a time-step
-failure. Such a run is repeated with a 10 ns and then a 5 ns ceiling, and the
-bench prints the repeat.
+The whole-circuit benches run ngspice with a 100 ns step ceiling and
+trtol=1. Under these settings every residue of a conversion agrees with a
+20 ns ceiling to 0.0005 LSB, and with 20 ns the codes of three test inputs
+agree with a 1 ns ceiling (`doc/notes`, whole-circuit solver settings). The
+comparator bench keeps a 20 ns ceiling. The kit's MOS models now and then stop
+a run with a time-step failure. Such a run is repeated with the next ceiling of
+its ladder (20 ns and 10 ns for whole-circuit runs, 10 ns and 5 ns for the
+comparator), and the bench prints the repeat.
 
 Benches feed the references through 100 ohm, the supply through 10 ohm, the
 inputs through 200 ohm and the clock through 50 ohm, with 2 ns edges. Power
@@ -184,6 +196,48 @@ conversion, and a source that absorbs energy on average counts as zero.
 
 Planted faults live in `tests/faults/` as patches that `signoff run` applies to
 a copy of the project.
+
+| Fault | Slip | Fails |
+|---|---|---|
+| comparator_min_length | The comparator input pair's gate length typed at the kit's minimum | comparator_offset |
+| bootstrap_gate_vdd | The bootstrap switch's gate pulled up from VDD instead of the boost node | sample_linear |
+| bootstrap_gate_vdd_sndr | The same slip, judged through the model | sndr |
+| dummy_select_swap | One dummy's CM and AQ selects swapped at the top level | steps (own row) |
+| vaq_d1_inverted | The Vaq truth table with D1 inverted | logic_bench |
+| m6_unit_on_m5 (frontend.toml) | One M6 unit wired to M5 in the layout script | lvs |
+
+## Model
+
+The real-number model in `model/` converts with the real sequencer and
+replaces the analog blocks by their equations. It runs in Verilator and in
+Icarus, reads its parameters from a file written by the block runs, and is
+described with its parameter file and modes in `doc/model.md`.
+
+The block runs of the model and convert benches (`benches/blocks.py`) each
+simulate one block at the bench's corner, with the extracted front end:
+
+| Run | Gives |
+|---|---|
+| The comparator's trip search (its bench's deck, no mismatch) | the offset and the decision time |
+| `.noise` of the comparator's input pair and tail at their evaluation bias, DIP and DIN held at VDD/4 | the input noise, an estimate: the white input density times the square root of one over twice the integration time, taken as half the decision time |
+| The steps deck | alpha and each group's capacitance on each side, from its own moves |
+| The settle deck | the share of the D9 step not settled at the next comparison |
+| The sampler deck (`benches/sampler.sp`, typed out by `gen_sampler.py`) | the cubic of the held value against nine input levels, and the droop, with the plates held in each level's final state from D9 to D0 |
+
+The unit sigma is read from the kit's mismatch library (subcircuit
+`cap_cmim` of `capacitors_mod_mismatch.lib`, which draws 1 % and scales it by
+one over the square root of the area in um2) at the drawn unit size of
+`gen_cdac.py` (4 um by 4 um), which gives 0.25 %.
+
+## Sequencer flow
+
+`flow/run.py` takes the sequencer through the stock OpenROAD flow scripts on
+ihp-sg13g2 with sg13g2_stdcell (`flow/config.mk`, `flow/botaq_seq.sdc`), with
+the slow and fast Liberty corners and a 5 % derate, in a work folder under the
+bench's run folder (`make flow` runs it by hand in `build/flow`). It times
+the routed design at each corner in its own OpenSTA session and prints the
+violations and the worst setup or hold slack of each corner. The flow's
+`make lvs` fails as installed and is left out, so the sequencer has no LVS.
 
 ## Front-end layout
 
@@ -278,5 +332,7 @@ shielding, so it finds that gap and counts it once.
 | benches | ngspice decks, command benches and their measuring scripts |
 | signoff | The configuration, the locked limits copy and the pending list |
 | layout | The front-end layout script, its picture script and the layout rule script |
+| model | The real-number model |
+| flow | The sequencer's OpenROAD configuration, constraints and flow script |
 | tests | Unit tests, own cases and planted faults |
-| doc | The design review table, design notes and the layout picture |
+| doc | The datasheet, the model's description, the design review table, design notes, plots and their script |
