@@ -123,9 +123,8 @@ covers the case, or says that it is not built yet.
        delay before the GND NMOS turns off, and a select state that is not
        one-hot before reset shorts the references.
      - Moderate
-     - Break before make in the drivers, safe from any select state, shown by a bench.
-     - Own rows ``shoot_through`` of the ``steps`` bench and ``drivers_all_high``
-       and ``drivers_all_low`` of the ``drivers`` bench (every corner)
+     - Break before make in the drivers or in the selects, shown by a bench.
+     - Not built yet (``break_before_make`` pending)
    * - R13
      - Reset released inside the recovery window of a rising edge can leave
        the cycle counter part-advanced, and the first code is wrong.
