@@ -124,7 +124,12 @@ covers the case, or says that it is not built yet.
        one-hot before reset shorts the references.
      - Moderate
      - Break before make in the drivers or in the selects, shown by a bench.
-     - Not built yet (``break_before_make`` pending)
+       A priority decode with slow turn-on was built and measured (up to
+       128 fC of shoot-through down to 0.05 fC, 317 uA with every select high
+       down to leakage) but stopped whole-circuit runs on time-step failures
+       and was not kept.
+     - Open (``break_before_make`` pending); the measurement is in the note on
+       two switches on one bottom plate
    * - R13
      - Reset released inside the recovery window of a rising edge can leave
        the cycle counter part-advanced, and the first code is wrong.
