@@ -10,6 +10,8 @@ FRAME_CYCLES = 16
 FIRST_FRAME = 1
 # Record each plate value this long before the edge that follows it
 GUARD = 20e-9
+# Shoot-through is summed over this long after each edge
+WINDOW = 100e-9
 
 # D9, and whether every later decision equals D9
 CONVERSIONS = [(1, True), (1, False), (0, True), (0, False)]
@@ -19,6 +21,11 @@ SIDES = "PN"
 PARTS = "ML"
 PLATES = range(6, -1, -1)
 RESET = {"M": "G", "L": "R"}
+
+# Channel devices of each switch inside a driver, and the reference that it connects
+DEVICES = {"R": ("xr.xmp.nsg13_lv_pmos",), "C": ("xc.xmn.nsg13_lv_nmos", "xc.xmp.nsg13_lv_pmos"),
+           "A": ("xa.xmn.nsg13_lv_nmos",), "G": ("xg.xmn.nsg13_lv_nmos",)}
+REFERENCES = {"R": "ref", "C": "cm", "A": "aq", "G": "gnd"}
 
 
 def switches(part, plate):
@@ -86,8 +93,32 @@ def schedule():
 
         # Return every plate to reset with D0
         states.append((start + 15.5 * PERIOD, dict(reset)))
-    stop = rows[-1][5] + 2 * GUARD
+    stop = max(rows[-1][5] + 2 * GUARD, states[-1][0] + WINDOW + GUARD)
     return states, smp, rows, stop
+
+
+def edges():
+    """Conversion, bit, start and end of the shoot-through window of every plate edge.
+
+    Bit 0 is the return to reset at the edge that registers D0.
+    """
+    states, _, _, _ = schedule()
+    labels = [(number, bit) for number in range(len(CONVERSIONS)) for bit in (*BITS, 0)]
+    return [(number, bit, moment, moment + WINDOW)
+            for (number, bit), (moment, _) in zip(labels, states[1:], strict=True)]
+
+
+def switch_currents():
+    """Name and expression of the summed channel current of every switch on every plate."""
+    currents = []
+    for side in SIDES:
+        for part in PARTS:
+            for plate in PLATES:
+                driver = f"xdrv.xd{side}{part}{plate}".lower()
+                for switch in switches(part, plate):
+                    devices = [f"@n.{driver}.{device}[ids]" for device in DEVICES[switch]]
+                    currents.append((f"sw_b{side}{part}{plate}_{REFERENCES[switch]}".lower(), devices))
+    return currents
 
 
 def pwl_points(points):
@@ -207,9 +238,11 @@ def deck():
         times["before"].append(f"{before:.9e}")
         times["after"].append(f"{after:.9e}")
     count = len(rows)
+    currents = switch_currents()
+    records = ["v(vref)", "v(vcm)", "v(vaq)"] + [f"v({plate})" for plate in plates]
     lines += [
         ".control",
-        "save v(topp) v(topn)",
+        *wrap("save v(topp) v(topn)", records + [device for _, devices in currents for device in devices]),
         "* A 100 ns step ceiling moved no step by more than 0.0012 LSB against 20 ns",
         "* (typical corner, extracted front end) at 56 s of CPU time against 98 s",
         f"tran 100n {stop * 1e6:.6f}u",
@@ -234,6 +267,13 @@ def deck():
         "  let row = row + 1",
         "end",
         "",
+        "* Sum the channel currents of each switch and record them with the plates and references",
+        "* ids is a magnitude, so the post script takes each direction from the voltages.",
+        *[f"let {name} = {' + '.join(devices)}" for name, devices in currents],
+        *wrap("settype current", [name for name, _ in currents]),
+        "set filetype=ascii",
+        *wrap("write switches.raw", records + [name for name, _ in currents]),
+        "",
         "* Write one row a move, with the conversion number as the scale",
         "* wrdata keeps every digit that a measure holds, where echo keeps six.",
         "setplot new",
@@ -242,6 +282,15 @@ def deck():
         "setscale number",
         "set wr_singlescale",
         "wrdata steps.txt bit d9 decision p_before n_before p_after n_after",
+        "",
+        "* Write the shoot-through window of every plate edge",
+        "setplot new",
+        *wrap("compose edge_number values", [str(edge[0]) for edge in edges()]),
+        *wrap("compose edge_bit values", [str(edge[1]) for edge in edges()]),
+        *wrap("compose edge_start values", [f"{edge[2]:.9e}" for edge in edges()]),
+        *wrap("compose edge_end values", [f"{edge[3]:.9e}" for edge in edges()]),
+        "setscale edge_number",
+        "wrdata transitions.txt edge_bit edge_start edge_end",
         ".endc",
         ".end",
     ]

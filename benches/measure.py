@@ -127,3 +127,51 @@ def read_table(path, columns):
     if not rows:
         raise ValueError(f"{path}: no records")
     return np.array(rows)
+
+
+def read_raw(path):
+    """Names and values of an ngspice ASCII raw file of one real plot, one row a time point."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        key, colon, value = line.partition(":")
+        if key == "Variables":
+            start = number + 1
+            break
+        if colon:
+            header[key] = value.strip()
+    else:
+        raise ValueError(f"{path}: no variable list")
+    if header.get("Flags") != "real":
+        raise ValueError(f"{path}: expected a real plot, got flags {header.get('Flags')!r}")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no readable variable or point count") from None
+
+    # Read the variable list
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != str(len(names)):
+            raise ValueError(f"{path}: variable list broken at {line.strip()!r}")
+        names.append(fields[1].lower())
+    if len(names) != count or len(lines) <= start + count or lines[start + count].strip() != "Values:":
+        raise ValueError(f"{path}: expected {count} variables before the values")
+
+    # Read the values, each point led by its index
+    words = " ".join(lines[start + count + 1:]).split()
+    if len(words) != points * (count + 1) or points < 2:
+        raise ValueError(f"{path}: expected {points} points of {count} values, got {len(words)} words")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: point indices out of order")
+    values = table[:, 1:]
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not finite")
+    return names, values

@@ -13,11 +13,25 @@ from wholechip import environment, supply  # noqa: E402
 RECORDS = "steps.txt"
 COLUMNS = 8
 BITS = tuple(range(9, 0, -1))
+SWITCHES = "switches.raw"
+TRANSITIONS = "transitions.txt"
+# The last fifth of each edge's window gives the leakage that flows once the plate has settled
+TAIL = 0.2
 
 # Unit capacitors of each plate in one part, and of one side's M and L parts together
 WEIGHTS = {6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
 SIDE = 2 * sum(WEIGHTS.values())
 LEVELS = {"REF": 1.0, "CM": 0.5, "AQ": 0.25, "GND": 0.0}
+
+# Switches of every plate, and the node of each reference (None is ground)
+PLATES = [f"b{side}{part}{plate}" for side in "pn" for part in "ml" for plate in WEIGHTS]
+REFERENCES = {"ref": "v(vref)", "cm": "v(vcm)", "aq": "v(vaq)", "gnd": None}
+
+
+def plate_switches(plate):
+    if plate[-1] != "0":
+        return ("ref", "cm", "gnd")
+    return ("ref", "cm", "aq", "gnd") if plate[2] == "m" else ("ref", "cm", "aq")
 
 
 def table(bit, same):
@@ -127,13 +141,115 @@ def evaluate(moves, vref):
     return rows, measured, ideal, alpha, step_errors(measured, ideal, alpha)
 
 
+def plate_currents(names, values):
+    """Time and the current that each switch drives into its plate (A), by plate and switch.
+
+    The recorded channel currents are magnitudes. A channel conducts from the higher to the
+    lower of its two nodes, so the sign comes from the reference against the plate.
+    """
+    columns = {}
+    for index, name in enumerate(names):
+        if name.startswith("i(") and name.endswith(")"):
+            name = name[2:-1]
+        if name in columns:
+            raise ValueError(f"{name} is recorded twice")
+        columns[name] = values[:, index]
+    if names[0] != "time":
+        raise ValueError("the record does not start with time")
+    time = columns["time"]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise over the record")
+
+    currents = {}
+    for plate in PLATES:
+        currents[plate] = {}
+        for switch in plate_switches(plate):
+            wanted = [f"v({plate})", f"sw_{plate}_{switch}", REFERENCES[switch]]
+            missing = [name for name in wanted if name is not None and name not in columns]
+            if missing:
+                raise ValueError(f"no record of {', '.join(missing)}")
+            reference = columns[REFERENCES[switch]] if REFERENCES[switch] else 0.0
+            direction = np.sign(reference - columns[f"v({plate})"])
+            currents[plate][switch] = direction * np.abs(columns[f"sw_{plate}_{switch}"])
+    return time, currents
+
+
+def crossing_current(currents):
+    """Current that flows from one reference to another through a plate.
+
+    currents holds one row a switch, each the current into the plate. What enters through
+    some switches and leaves through others passes from reference to reference; the rest
+    charges the plate.
+    """
+    currents = np.atleast_2d(np.asarray(currents, dtype=float))
+    entering = np.sum(np.clip(currents, 0.0, None), axis=0)
+    leaving = np.sum(np.clip(-currents, 0.0, None), axis=0)
+    return np.minimum(entering, leaving)
+
+
+def charge(time, current, start, stop):
+    """Integral of a sampled current from start to stop (C), linear between the samples."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.6g} s to {stop:.6g} s lies outside the record,"
+                         f" {time[0]:.6g} s to {time[-1]:.6g} s")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(moments, time, current)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(moments)))
+
+
+def excess_charge(time, current, start, stop, tail=TAIL):
+    """Charge above the current's settled level at the end of the window (C), never negative."""
+    settled = stop - tail * (stop - start)
+    level = charge(time, current, settled, stop) / (stop - settled)
+    return charge(time, np.clip(np.asarray(current, dtype=float) - level, 0.0, None), start, stop)
+
+
+def read_transitions(path):
+    """Shoot-through windows of every plate edge: (conversion, bit, start, end), bit 0 the reset."""
+    records = measure.read_table(path, 4)
+    edges = [(int(row[0]), int(row[1]), float(row[2]), float(row[3])) for row in records]
+    if not np.array_equal(records[:, :2], np.round(records[:, :2])):
+        raise ValueError(f"{path}: conversion and bit must be whole numbers")
+    if any(end <= start for _, _, start, end in edges):
+        raise ValueError(f"{path}: a window ends before it starts")
+    if any(later[2] < earlier[3] for earlier, later in zip(edges, edges[1:])):
+        raise ValueError(f"{path}: windows overlap or are out of order")
+    conversions = {}
+    for edge in edges:
+        conversions.setdefault(edge[0], []).append(edge[1])
+    for number, bits in conversions.items():
+        if tuple(bits) != (*BITS, 0):
+            raise ValueError(f"{path}: conversion {number} does not hold the edges after bits 9 to 0 in order")
+    return edges
+
+
+def shoot_through(time, currents, edges):
+    """Charge from reference to reference in each edge's window: (edge, total, worst plate, its charge).
+
+    Leakage through the switches that are off keeps flowing after the edge, so each plate's
+    settled level is taken off and only the excess counts.
+    """
+    crossing = {plate: crossing_current(list(switches.values())) for plate, switches in currents.items()}
+    results = []
+    for edge in edges:
+        charges = {plate: excess_charge(time, current, edge[2], edge[3]) for plate, current in crossing.items()}
+        plate = max(charges, key=charges.get)
+        results.append((edge, sum(charges.values()), plate, charges[plate]))
+    return results
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     vdd = supply()
     lsb = measure.lsb(vdd)
 
-    # Read the moves
+    # Read the moves, the switch currents and the edges
     moves = read_moves(os.path.join(folder, RECORDS))
+    time, currents = plate_currents(*measure.read_raw(os.path.join(folder, SWITCHES)))
+    edges = read_transitions(os.path.join(folder, TRANSITIONS))
     print(f"steps: {len(moves)} moves in {len({move[0] for move in moves})} conversions, VREF {vdd:g} V,"
           f" 1 LSB {lsb * 1e3:.4f} mV")
 
@@ -148,8 +264,18 @@ def main():
     index, largest = worst(errors)
     print(f"steps: largest error after bit {rows[index][1]} of conversion {rows[index][0]}")
 
+    # Sum the shoot-through of every edge
+    results = shoot_through(time, currents, edges)
+    moments = {bit: f"bit {bit}" for bit in BITS} | {0: "the reset"}
+    for (number, bit, start, end), total, plate, most in results:
+        print(f"steps: shoot-through after {moments[bit]} of conversion {number}, {start * 1e6:.4f} us:"
+              f" {total * 1e15:.4f} fC, most on {plate.upper()} ({most * 1e15:.4f} fC)")
+    worst_edge = max(results, key=lambda result: result[1])
+    print(f"steps: largest shoot-through after {moments[worst_edge[0][1]]} of conversion {worst_edge[0][0]}")
+
     print(f"alpha = {alpha:.6f}")
     print(f"step_err_lsb = {largest / lsb:.4f}")
+    print(f"shoot_through_fc = {worst_edge[1] * 1e15:.4f}")
 
 
 if __name__ == "__main__":

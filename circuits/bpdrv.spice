@@ -1,34 +1,107 @@
 * BOTAQ bottom-plate drivers
 
-* Select buffer stage
-* 0.15u/0.3u drives up to 4.5 um of switch gate (about 10 fF) in 1 to 2 ns, far inside the
-* 1.56 us settling half, and keeps the select energy and crowbar charge small.
-.subckt bpdrv_inv A Y VDD VSS
-XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* Gates of the select decode
+* Every gate that drives a switch turns it off through short devices and on through a
+* 1 um long one, so a switch turns on several times slower than it turns off at every corner.
+* 0.3u/0.13u moves up to 4 um of switch gate (about 10 fF) by a threshold in tens of ps.
+
+* PMOS switch gate: rises fast, falls slowly
+.subckt bpdrv_inv_pgate A Y VDD VSS
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-.ends bpdrv_inv
+XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+.ends bpdrv_inv_pgate
+
+* NMOS switch gate: falls fast, rises slowly
+.subckt bpdrv_inv_ngate A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+.ends bpdrv_inv_ngate
+
+* PMOS switch gate, low only while A and B are both high
+* The 0.6u pull-up on A holds Y high until A is near VDD, so a rising A turns the NMOS
+* switches off (bpdrv_nor2_ngate) well before this switch starts to turn on. The long
+* device on A alone sets the slow fall, so the one in series on B stays short.
+.subckt bpdrv_nand2_pgate A B Y VDD VSS
+XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMNA Y A MID VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+.ends bpdrv_nand2_pgate
+
+* NMOS switch gate, high only while A and B are both low
+* The long device on A alone sets the slow rise, so the one in series on B stays short.
+.subckt bpdrv_nor2_ngate A B Y VDD VSS
+XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPA Y A MID VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPB MID B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+.ends bpdrv_nor2_ngate
+
+* Enables inside the decode drive only gate inputs, so 0.15u NMOS and 0.3u PMOS do
+.subckt bpdrv_nand2 A B Y VDD VSS
+XMPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMNA Y A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+.ends bpdrv_nand2
+
+.subckt bpdrv_nand3 A B C Y VDD VSS
+XMPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPC Y C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMNA Y A UPPER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMNB UPPER B LOWER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMNC LOWER C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+.ends bpdrv_nand3
+
+* Select decode, priority CM over REF over AQ over GND
+* The lower switches are enabled by the CM PMOS gate, so a falling GCMP turns them off long
+* before it is low enough to turn the CM PMOS on, and a rising GCMP must pass VDD minus a
+* threshold, where GCMN has already fallen, before REF can turn on. SELREF pulls the NMOS
+* gates low directly, so a plate at VSS or Vaq lets go before REF takes it. The decode has
+* no loop, so any select state, known or not, gives one gate pattern.
+.subckt bpdrv_decode_rcg SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS
+XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
+XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
+XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
+XNG SELGND GCMP GNDB VDD VSS bpdrv_nand2
+XOG GNDB SELREF GGND VDD VSS bpdrv_nor2_ngate
+.ends bpdrv_decode_rcg
+
+.subckt bpdrv_decode_m0 SELREF SELCM SELAQ SELGND GREF GCMN GCMP GAQ GGND VDD VSS
+XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
+XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
+XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
+XNA SELAQ GCMP AQB VDD VSS bpdrv_nand2
+XOA AQB SELREF GAQ VDD VSS bpdrv_nor2_ngate
+XNG SELGND GCMP AQB GNDB VDD VSS bpdrv_nand3
+XOG GNDB SELREF GGND VDD VSS bpdrv_nor2_ngate
+.ends bpdrv_decode_m0
+
+.subckt bpdrv_decode_l0 SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS
+XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
+XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
+XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
+XNA SELAQ GCMP AQB VDD VSS bpdrv_nand2
+XOA AQB SELREF GAQ VDD VSS bpdrv_nor2_ngate
+.ends bpdrv_decode_l0
 
 * Switch to VREF, PMOS: full VGS at every corner, so sized for charge only
-.subckt bpdrv_sw_ref SEL BP VREF VDD VSS w=0.15u
-XI SEL SELB VDD VSS bpdrv_inv
-XMP BP SELB VREF VDD sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
+.subckt bpdrv_sw_ref GATE BP VREF VDD w=0.15u
+XMP BP GATE VREF VDD sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
 .ends bpdrv_sw_ref
 
 * Switch to a low level (VSS or VAQ), NMOS
-.subckt bpdrv_sw_low SEL BP LOW VDD VSS w=0.15u
-XI1 SEL SELB VDD VSS bpdrv_inv
-XI2 SELB SELD VDD VSS bpdrv_inv
-XMN BP SELD LOW VSS sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
+.subckt bpdrv_sw_low GATE BP LOW VSS w=0.15u
+XMN BP GATE LOW VSS sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
 .ends bpdrv_sw_low
 
 * Transmission gate to VCM
 * Each device sees only VDD/2 of overdrive, near threshold at the slow corner,
 * so both halves are as wide as the group's weight needs for settling.
-.subckt bpdrv_sw_cm SEL BP VCM VDD VSS w=0.15u
-XI1 SEL SELB VDD VSS bpdrv_inv
-XI2 SELB SELD VDD VSS bpdrv_inv
-XMN BP SELD VCM VSS sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
-XMP BP SELB VCM VDD sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
+.subckt bpdrv_sw_cm GATEN GATEP BP VCM VDD VSS w=0.15u
+XMN BP GATEN VCM VSS sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
+XMP BP GATEP VCM VDD sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
 .ends bpdrv_sw_cm
 
 * REF, CM and GND drivers, widths scaled with the weight
@@ -37,53 +110,61 @@ XMP BP SELB VCM VDD sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6
 * full supply as overdrive; the VCM gate sees half of it, so it is twice as wide. The D9
 * step then settles to about 0.06 LSB at the next comparison at the slow corner (settle bench).
 .subckt bpdrv_rcg_w32 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=2u
-XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=4u
-XG SELGND BP VSS VDD VSS bpdrv_sw_low w=1u
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XR GREF BP VREF VDD bpdrv_sw_ref w=2u
+XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=4u
+XG GGND BP VSS VSS bpdrv_sw_low w=1u
 .ends bpdrv_rcg_w32
 
 .subckt bpdrv_rcg_w16 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=1u
-XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=2u
-XG SELGND BP VSS VDD VSS bpdrv_sw_low w=0.5u
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XR GREF BP VREF VDD bpdrv_sw_ref w=1u
+XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=2u
+XG GGND BP VSS VSS bpdrv_sw_low w=0.5u
 .ends bpdrv_rcg_w16
 
 .subckt bpdrv_rcg_w8 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=0.5u
-XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=1u
-XG SELGND BP VSS VDD VSS bpdrv_sw_low w=0.3u
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XR GREF BP VREF VDD bpdrv_sw_ref w=0.5u
+XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=1u
+XG GGND BP VSS VSS bpdrv_sw_low w=0.3u
 .ends bpdrv_rcg_w8
 
 .subckt bpdrv_rcg_w4 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=0.3u
-XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=0.5u
-XG SELGND BP VSS VDD VSS bpdrv_sw_low w=0.15u
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XR GREF BP VREF VDD bpdrv_sw_ref w=0.3u
+XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.5u
+XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 .ends bpdrv_rcg_w4
 
 * Two units and one unit: minimum devices already settle in nanoseconds
 .subckt bpdrv_rcg_w2 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=0.15u
-XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=0.3u
-XG SELGND BP VSS VDD VSS bpdrv_sw_low w=0.15u
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
+XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.3u
+XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 .ends bpdrv_rcg_w2
 
 .subckt bpdrv_rcg_w1 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=0.15u
-XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=0.15u
-XG SELGND BP VSS VDD VSS bpdrv_sw_low w=0.15u
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
+XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
+XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 .ends bpdrv_rcg_w1
 
 * Dummy M0: REF, CM, AQ and GND
 .subckt bpdrv_m0 SELREF SELCM SELAQ SELGND BP VREF VCM VAQ VDD VSS
-XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=0.15u
-XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=0.15u
-XA SELAQ BP VAQ VDD VSS bpdrv_sw_low w=0.15u
-XG SELGND BP VSS VDD VSS bpdrv_sw_low w=0.15u
+XD SELREF SELCM SELAQ SELGND GREF GCMN GCMP GAQ GGND VDD VSS bpdrv_decode_m0
+XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
+XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
+XA GAQ BP VAQ VSS bpdrv_sw_low w=0.15u
+XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 .ends bpdrv_m0
 
 * Dummy L0: REF, CM and AQ
 .subckt bpdrv_l0 SELREF SELCM SELAQ BP VREF VCM VAQ VDD VSS
-XR SELREF BP VREF VDD VSS bpdrv_sw_ref w=0.15u
-XC SELCM BP VCM VDD VSS bpdrv_sw_cm w=0.15u
-XA SELAQ BP VAQ VDD VSS bpdrv_sw_low w=0.15u
+XD SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS bpdrv_decode_l0
+XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
+XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
+XA GAQ BP VAQ VSS bpdrv_sw_low w=0.15u
 .ends bpdrv_l0

@@ -20,3 +20,16 @@ def figures(output):
         if equals:
             values[name] = float(value)
     return values
+
+
+def write_raw(path, names, columns):
+    """An ngspice ASCII raw file of one transient plot, time first."""
+    columns = [list(column) for column in columns]
+    lines = ["Title: * test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, values in enumerate(zip(*columns)):
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")

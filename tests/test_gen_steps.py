@@ -68,3 +68,71 @@ def test_all_four_dummies_reach_vaq():
     states, _, _, _ = gen_steps.schedule()
     reached = {plate for _, levels in states for plate, level in levels.items() if level == "A"}
     assert reached == {"PM0", "PL0", "NM0", "NL0"}
+
+
+def subckts(text):
+    """Ports and element lines of every subcircuit in a netlist."""
+    blocks = {}
+    name = None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            name = fields[1]
+            blocks[name] = ([port for port in fields[2:] if "=" not in port], [])
+        elif fields[0].lower().startswith(".ends"):
+            name = None
+        elif name:
+            blocks[name][1].append(fields)
+    return blocks
+
+
+def plate_devices(blocks, cell, nets=None, path=""):
+    """Path of every transistor with a channel end on the cell's BP, and the net at its other end."""
+    ports, elements = blocks[cell]
+    nets = nets or {port: port for port in ports}
+    found = {}
+    for element in elements:
+        model = next(field for field in reversed(element) if "=" not in field)
+        inner = [nets.get(net, f"{path}{net}") for net in element[1:element.index(model)]]
+        if model.startswith("sg13_lv_"):
+            drain, source = inner[0], inner[2]
+            if "BP" in (drain, source):
+                found[f"{path}{element[0]}.n{model}".lower()] = source if drain == "BP" else drain
+        elif model in blocks:
+            found.update(plate_devices(blocks, model, dict(zip(blocks[model][0], inner)), f"{path}{element[0]}."))
+    return found
+
+
+def test_switch_records_cover_every_device_on_every_plate():
+    blocks = subckts((ROOT / "circuits" / "bpdrv.spice").read_text())
+    botaq = subckts((ROOT / "circuits" / "botaq.spice").read_text())
+    drivers = {instance[0].lower(): next(field for field in reversed(instance) if "=" not in field)
+               for instance in botaq["botaq_drivers"][1]}
+    ports = {"ref": "VREF", "cm": "VCM", "aq": "VAQ", "gnd": "VSS"}
+    currents = gen_steps.switch_currents()
+    assert len(currents) == 86
+    recorded = {}
+    for name, devices in currents:
+        plate, switch = name.split("_")[1:]
+        for device in devices:
+            driver, path = re.fullmatch(r"@n\.xdrv\.(xd\w+)\.(.+)\[ids\]", device).groups()
+            assert driver == "xd" + plate[1:], name
+            recorded[(driver, path)] = ports[switch]
+    expected = {(driver, path): other for driver, cell in drivers.items()
+                for path, other in plate_devices(blocks, cell).items()}
+    print(f"{len(expected)} switch devices")
+    assert recorded == expected
+
+
+def test_edges_cover_every_move_and_reset_inside_the_run():
+    _, _, rows, stop = gen_steps.schedule()
+    edges = gen_steps.edges()
+    assert len(edges) == 40
+    assert [edge[1] for edge in edges[:10]] == [9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+    for row, edge in zip(rows, [edge for edge in edges if edge[1]]):
+        assert edge[2] == pytest.approx(row[4] + gen_steps.GUARD)
+    for earlier, later in zip(edges, edges[1:]):
+        assert earlier[3] < later[2]
+    assert edges[-1][3] < stop

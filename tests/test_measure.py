@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import measure
+import post_scripts
 
 
 def test_line_fit_known_line():
@@ -147,3 +148,39 @@ def test_common_mode_move_bad_input():
         measure.common_mode_move(time, np.zeros(4), np.zeros(3), 0.0, [1.0])
     with pytest.raises(ValueError):
         measure.common_mode_move(time, np.zeros(4), np.full(4, np.nan), 0.0, [1.0])
+
+
+def test_read_raw_known_answer(tmp_path):
+    path = tmp_path / "plot.raw"
+    post_scripts.write_raw(path, ["time", "v(A)", "i(sw_x)"], [[0.0, 1e-9, 2e-9], [0.5, 0.6, 0.7], [-1e-6, 0.0, 2e-6]])
+    names, values = measure.read_raw(path)
+    assert names == ["time", "v(a)", "i(sw_x)"]
+    assert values.tolist() == [[0.0, 0.5, -1e-6], [1e-9, 0.6, 0.0], [2e-9, 0.7, 2e-6]]
+
+
+@pytest.mark.parametrize("damage", ["complex", "points", "index", "word", "nan", "values", "names", "empty"])
+def test_read_raw_fails_on_a_garbled_file(tmp_path, damage):
+    path = tmp_path / "plot.raw"
+    post_scripts.write_raw(path, ["time", "v(a)"], [[0.0, 1e-9, 2e-9], [0.5, 0.6, 0.7]])
+    text = path.read_text()
+    if damage == "complex":
+        text = text.replace("Flags: real", "Flags: complex")
+    elif damage == "points":
+        text = text.replace("No. Points: 3", "No. Points: 4")
+    elif damage == "index":
+        text = text.replace(" 2\t", " 5\t")
+    elif damage == "word":
+        text = text.replace("6.000000000000000e-01", "six")
+    elif damage == "nan":
+        text = text.replace("6.000000000000000e-01", "nan")
+    elif damage == "values":
+        text = text.replace("Values:", "Binary:")
+    elif damage == "names":
+        text = text.replace("\t1\tv(a)", "\t3\tv(a)")
+    elif damage == "empty":
+        text = ""
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_raw(path)
+    with pytest.raises(OSError):
+        measure.read_raw(tmp_path / "missing.raw")
