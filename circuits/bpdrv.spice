@@ -37,7 +37,18 @@ XMPA Y A MID VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u p
 XMPB MID B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 .ends bpdrv_nor2_ngate
 
-* Enables inside the decode drive only gate inputs, so 0.15u NMOS and 0.3u PMOS do
+* NMOS switch gate, high only while A, B and C are all low
+* The long device on A sets the slow rise, as in bpdrv_nor2_ngate.
+.subckt bpdrv_nor3_ngate A B C Y VDD VSS
+XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPA Y A UPPER VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPB UPPER B LOWER VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPC LOWER C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+.ends bpdrv_nor3_ngate
+
+* Enable inside the M0 decode, driving gate inputs only, so 0.15u NMOS and 0.3u PMOS do
 .subckt bpdrv_nand2 A B Y VDD VSS
 XMPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -45,45 +56,35 @@ XMNA Y A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88
 XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends bpdrv_nand2
 
-.subckt bpdrv_nand3 A B C Y VDD VSS
-XMPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPC Y C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMNA Y A UPPER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMNB UPPER B LOWER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMNC LOWER C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-.ends bpdrv_nand3
-
-* Select decode, priority CM over REF over AQ over GND
-* The lower switches are enabled by the CM PMOS gate, so a falling GCMP turns them off long
+* Select decode, priority CM over REF over AQ, and the plate's lowest level as its rest
+* The REF switch is enabled by the CM PMOS gate, so a falling GCMP turns REF off long
 * before it is low enough to turn the CM PMOS on, and a rising GCMP must pass VDD minus a
-* threshold, where GCMN has already fallen, before REF can turn on. SELREF pulls the NMOS
-* gates low directly, so a plate at VSS or Vaq lets go before REF takes it. The decode has
-* no loop, so any select state, known or not, gives one gate pattern.
+* threshold, where GCMN has already fallen, before REF can turn on. The lowest level (GND,
+* or Vaq on L0) is on whenever no higher select is high, so its own select input is not
+* used and costs no gates. SELREF and SELCM pull its gate low directly. The decode has no
+* loop, so any select state, known or not, gives one gate pattern.
 .subckt bpdrv_decode_rcg SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
-XNG SELGND GCMP GNDB VDD VSS bpdrv_nand2
-XOG GNDB SELREF GGND VDD VSS bpdrv_nor2_ngate
+XOG SELCM SELREF GGND VDD VSS bpdrv_nor2_ngate
 .ends bpdrv_decode_rcg
 
+* M0 has both Vaq and GND, so Vaq takes its select, enabled by GCMP like REF
 .subckt bpdrv_decode_m0 SELREF SELCM SELAQ SELGND GREF GCMN GCMP GAQ GGND VDD VSS
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
 XNA SELAQ GCMP AQB VDD VSS bpdrv_nand2
 XOA AQB SELREF GAQ VDD VSS bpdrv_nor2_ngate
-XNG SELGND GCMP AQB GNDB VDD VSS bpdrv_nand3
-XOG GNDB SELREF GGND VDD VSS bpdrv_nor2_ngate
+XOG SELCM SELREF SELAQ GGND VDD VSS bpdrv_nor3_ngate
 .ends bpdrv_decode_m0
 
 .subckt bpdrv_decode_l0 SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
-XNA SELAQ GCMP AQB VDD VSS bpdrv_nand2
-XOA AQB SELREF GAQ VDD VSS bpdrv_nor2_ngate
+XOA SELCM SELREF GAQ VDD VSS bpdrv_nor2_ngate
 .ends bpdrv_decode_l0
 
 * Switch to VREF, PMOS: full VGS at every corner, so sized for charge only

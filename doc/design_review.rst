@@ -123,13 +123,12 @@ covers the case, or says that it is not built yet.
        delay before the GND NMOS turns off, and a select state that is not
        one-hot before reset shorts the references.
      - Moderate
-     - Break before make in the drivers or in the selects, shown by a bench.
-       A priority decode with slow turn-on was built and measured (up to
-       128 fC of shoot-through down to 0.05 fC, 317 uA with every select high
-       down to leakage) but stopped whole-circuit runs on time-step failures
-       and was not kept.
-     - Open (``break_before_make`` pending); the measurement is in the note on
-       two switches on one bottom plate
+     - Each driver decodes its selects with a priority (CM over REF over AQ,
+       the lowest level on when no higher one is selected), and every switch
+       turns off through short devices and on through a long one.
+     - Own rows ``shoot_through`` of bench ``steps`` (every move and plate
+       reset, at most 1 fC) and ``drivers_all_high`` and ``drivers_all_low``
+       of bench ``drivers`` (at most 100 nA), every corner
    * - R13
      - Reset released inside the recovery window of a rising edge can leave
        the cycle counter part-advanced, and the first code is wrong.

@@ -1,41 +1,56 @@
 # Two switches on one bottom plate
 
-In the drivers every select passes through inverters of its own, one to the
-REF PMOS and the CM PMOS half, and two to the CM NMOS half and to the AQ and
-GND NMOS. Nothing keeps one switch off while another is on. A move changes two
-selects at the same edge, so the switch that turns on and the one that turns
-off conduct together for a fraction of a nanosecond, and a select state that
-is not one-hot, such as the one before reset at power-up, turns on every
-selected switch.
+In the first drivers every select passed through inverters of its own, one to
+the REF PMOS and the CM PMOS half, and two to the CM NMOS half and to the AQ
+and GND NMOS. Nothing kept one switch off while another was on. A move changes
+two selects at the same edge, so the switch that turned on and the one that
+turned off conducted together for a fraction of a nanosecond, and a select
+state that is not one-hot, such as the one before reset at power-up, turned on
+every selected switch.
 
-## Measured on the drivers as they are
-
-The steps deck was extended to save every switch's channel current, and a
-drivers deck drove one driver of each kind with every select high and then
-low (typical, slow and fast corners, extracted front end).
+The steps deck saves every switch's channel current, and the drivers deck
+drives one driver of each kind with every select high and then low. On the
+first drivers (extracted front end):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Largest charge from one reference to another through a plate at one edge | 63.1 fC | 11.0 fC | 128.5 fC |
 | Steady reference current, every select high | 317 uA | 193 uA | 479 uA |
-| Steady reference current, every select low | 0.05 nA | 0.003 nA | 2.65 nA |
 
-The worst edge is the plate reset, with BNM6 going from VCM to VSS (26.9 fC at
+The worst edge was the plate reset, with BNM6 going from VCM to VSS (26.9 fC at
 typical).
 
-## Fix tried and not kept
+## Fix
 
-Each driver decoded its selects with a fixed priority, CM over REF over AQ over
-GND, through NAND and NOR gates with no loop, and every gate that drives a
-switch turned it off through 0.13 um devices and on through a 1 um long one.
-That took the largest charge to 0.050, 0.002 and 0.039 fC and the every-select
--high current to 0.048, 0.038 and 2.6 nA (leakage), with the same codes, step
-errors and alpha as before, for 180 more transistors in the 28 drivers.
+Each driver decodes its selects with a fixed priority, CM over REF over AQ, and
+the plate's lowest level (GND, or Vaq on L0) is on whenever no higher select is
+high, so its own select input is unused. REF (and Vaq on M0) is enabled by the
+CM PMOS gate, and every gate that drives a switch turns it off through 0.13 um
+devices and on through a 1 um long one. Any select state, every select high
+included, turns on one switch of a plate, and on every move the switch that
+turns off is off before the other turns on.
 
-In the whole circuit it did not hold up. One conversion run took 56 % more CPU
-time (103 s to 161 s at typical, input +0.299074 FS), and in the convert bench
-four of the eight runs at the typical corner stopped on time-step failures at
-the 100 ns ceiling and one again at 20 ns. The CPU budget of `.ci/run` had no
-room for that, so the drivers stay as they were and break before make stays
-on the pending list. A decode with fewer devices, or one whose slow turn-on
-edges the kit's models integrate without failing, is the next step.
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Largest charge from one reference to another | 0.047 fC | 0.002 fC | 0.044 fC |
+| Steady reference current, every select high | 0.07 nA | 0.03 nA | 2.6 nA |
+| Switching-table step error | 0.0468 LSB | 0.0402 LSB | 0.0799 LSB |
+
+The step errors, alpha and the settle residual are those of the first drivers
+to 0.0001 LSB, and the +0.299074 FS conversion still gives code 667.
+
+## A first decode that cost too much
+
+A first version gave the GND switch its own select, enabled by the CM PMOS gate
+through a NAND and a NOR, which added 180 transistors to the 28 drivers. It
+reached the same charges, but one whole-circuit conversion took 56 % more CPU
+time (103 s to 161 s at typical, +0.299074 FS), which the CPU budget of
+`.ci/run` could not carry. Letting the lowest level rest on when no higher
+select is high needs no gate for its select, and the decode now adds 68
+transistors (two to each REF, CM and GND driver and to L0, eight to M0). The
+same conversion took 122 s against 117 s before.
+
+Whole-circuit runs at the 100 ns step ceiling stop on a time-step failure at
+some inputs with either decode and with the first drivers alike (at 90.625 us,
+the D4 comparison, for +0.1357 FS at typical), and are repeated at 20 ns as
+before.
