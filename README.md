@@ -174,7 +174,8 @@ top-level instance still lists the 99 output nodes as one vector.
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
 | comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, then the decision time at 0.6 mV of overdrive | offset_mv, decision_ns |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
-| steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. | alpha, step_err_lsb |
+| steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. The channel current of every switch gives the charge that passes from one reference to another through a plate at each of the 36 moves and 4 plate resets. | alpha, step_err_lsb, shoot_through_fc |
+| drivers | One driver of each of the eight kinds, each with its own reference sources and a kit MIM capacitor of its group's area as the plate, first with every select high and then with every select low | allhigh_ref_current_na, alllow_ref_current_na |
 | logic | The sequencer's testbench in Icarus around the model's analog side with the ideal parameter file: exact codes over a 1024-step ramp and both rails, the four Vaq selects against the truth table in every conversion, one-hot selects, DONE and SMP timing, and resets released at seven offsets from a rising edge | failures, unknown_outputs |
 | logic_reset | The reset test in Icarus: power-up with every flop and RST_N unknown, resets asserted mid-frame and released near and away from a rising edge, and a pulse shorter than a cycle, counting unknown output bits at both edges | unknown_outputs |
 | flow | The sequencer through the stock OpenROAD flow on ihp-sg13g2 (see below) | violations, slack_slow_ns, slack_fast_ns |

@@ -51,3 +51,11 @@ D0). The 20 ns run stopped once on a time-step failure and was repeated at
 once in 105 s with 10,321 points. The truncation error test, not the ceiling,
 sets the step at the edges, so whole-circuit runs now start at 100 ns and fall
 back to 20 ns and 10 ns. The comparator's block deck keeps its 20 ns ladder.
+
+At the 100 ns ceiling some conversions stop on a time-step failure at one
+comparison edge and are repeated at 20 ns: in a convert run at the typical
+corner the four middle inputs (-0.41 to +0.41 FS) stopped at 90.625 us, the
+rising edge of the D4 comparison of the first conversion, with the first
+drivers and with the break-before-make drivers alike. A 50 ns ceiling stopped
+the same way at +0.1357 FS. The eight inputs still took 1,059 s of CPU time in
+all against about 1,370 s at 20 ns, so the ladder stays.
