@@ -58,4 +58,5 @@ corner the four middle inputs (-0.41 to +0.41 FS) stopped at 90.625 us, the
 rising edge of the D4 comparison of the first conversion, with the first
 drivers and with the break-before-make drivers alike. A 50 ns ceiling stopped
 the same way at +0.1357 FS. The eight inputs still took 1,059 s of CPU time in
-all against about 1,370 s at 20 ns, so the ladder stays.
+all, against an estimated 1,370 s at 20 ns (eight runs of about 171 s in the
+last clean-clone run before the change), so the ladder stays.
