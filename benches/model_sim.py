@@ -1,5 +1,6 @@
 """Runs of the real-number model built by make model."""
 
+import pathlib
 import re
 import subprocess
 
@@ -18,7 +19,8 @@ def run(mode, parameters, folder, **plusargs):
     """Run one mode of the model in its folder and return what it printed."""
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing; run make model first")
-    command = [str(MODEL), f"+mode={mode}", f"+params={parameters}"]
+    # The model runs in its own folder, so the parameter file is passed by its full path
+    command = [str(MODEL), f"+mode={mode}", f"+params={pathlib.Path(parameters).resolve()}"]
     command += [f"+{name}={value}" for name, value in plusargs.items()]
     folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -18,7 +18,7 @@ import measure  # noqa: E402
 import model_sim  # noqa: E402
 import spectrum  # noqa: E402
 
-RAMP_POINTS = 16384
+RAMP_POINTS = 131072
 CONVERTED = re.compile(r"^convert: input ([-+0-9.]+) FS gives (\d+) on transistors and (\d+) in the model$", re.M)
 SIZE = (6.4, 3.6)
 
