@@ -38,8 +38,9 @@ covers the case, or says that it is not built yet.
    * - R3
      - The model agreement row had no model parameters in the convert bench.
      - Minor
-     - The convert bench will run the model's block runs itself at its corner.
-     - Not built yet (``model_agreement`` pending)
+     - The convert bench runs the model's block runs itself at its corner and
+       converts its eight inputs with the model too.
+     - Row ``model_agreement`` (``convert.model_dev_lsb``, every corner)
    * - R4
      - With DC levels the sampling switch never closes on a large step, so the
        bootstrap's gate-drain stress (up to about 1.7 VDD) went unseen.
@@ -54,8 +55,8 @@ covers the case, or says that it is not built yet.
      - Minor
      - The sequencer testbench requires exact codes and checks the Vaq selects
        against the truth table in every conversion.
-     - Sequencer testbench in ``make test`` (exact codes, Vaq table); the
-       logic fault itself is not built yet
+     - Bench ``logic``, row ``logic_bench``, around the model with the ideal
+       parameter file; fault ``vaq_d1_inverted``
    * - R6
      - With SMP held high in reset the boost capacitor starts uncharged, so the
        first code after reset is wrong.
@@ -84,8 +85,9 @@ covers the case, or says that it is not built yet.
      - The VCM transmission gates are sized by the group's weight, and a
        settling bench measures the D9 step's residual at the next comparison
        through the drivers and the reference resistance, against 0.25 LSB.
-       Feeding the residuals to the SNDR model waits for the model.
-     - Bench ``settle``, row ``dac_settle`` of the project's configuration
+       The model takes the residual from the same deck.
+     - Bench ``settle``, row ``dac_settle`` of the project's configuration;
+       ``model.settle_residual`` in row ``sndr``
    * - R9
      - At the fast corner, with the plates floating at 1.32 V and 0 V, one
        comparator evaluation left 0.89 mV on the plate at 0 V, against
