@@ -75,13 +75,13 @@ class BlockError(Exception):
     pass
 
 
-def deck_body(path, step, ladder):
-    """A committed deck without the cells' includes and its .end, at the given step ceiling."""
+def deck_body(path, step, ladder, given=CELL_FILES):
+    """A committed deck without the includes of the given cell files and its .end, at the given step ceiling."""
     text = pathlib.Path(path).read_text()
 
     def include(match):
         name = match.group(1)
-        return "" if name in CELL_FILES else f".include {CIRCUITS / name}"
+        return "" if name in given else f".include {CIRCUITS / name}"
 
     text = INCLUDE.sub(include, text)
     if not text.rstrip().endswith(".end"):

@@ -17,18 +17,19 @@ INPUTS = [-0.95 + 1.9 * index / 7 for index in range(8)]
 
 # Reset lasts 17 cycles inside the sequencer, longer than a frame. RST_N rises at a falling
 # edge and leaves the sequencer's two release flops at the second rising edge after it.
+# Every row judges the first conversion after this reset, the one that a boost capacitor
+# drained in reset would spoil (note on the convert bench's first conversion).
 RESET_END = 15.5 * PERIOD
 FRAME = 16 * PERIOD
 FIRST_START = 18 * PERIOD          # SMP rises at the third rising edge after RST_N
-SECOND_START = FIRST_START + FRAME
-STOP = SECOND_START + FRAME + 0.5e-6
-# Power window: one frame holding exactly one plate reset, one SMP rise and one conversion
-POWER_FROM = SECOND_START - 1.2e-6
+STOP = FIRST_START + FRAME + 0.5e-6
+# Power window: one frame holding exactly one SMP rise, one conversion and one plate reset
+POWER_FROM = FIRST_START - 1.2e-6
 POWER_TO = POWER_FROM + FRAME
-# Comparator common mode just before the D9, D1 and D0 comparisons of the second conversion
+# Comparator common mode just before the D9, D1 and D0 comparisons
 BEFORE_EDGE = 10e-9
-D9_AT = SECOND_START + 6 * PERIOD - BEFORE_EDGE
-LAST_TWO_AT = [SECOND_START + cycle * PERIOD - BEFORE_EDGE for cycle in (14, 15)]
+D9_AT = FIRST_START + 6 * PERIOD - BEFORE_EDGE
+LAST_TWO_AT = [FIRST_START + cycle * PERIOD - BEFORE_EDGE for cycle in (14, 15)]
 SOURCES = ["vdd", "vref", "vcm", "vaq"]
 BITS = " ".join(f"v(dout{bit})" for bit in range(9, -1, -1))
 
@@ -68,8 +69,7 @@ def convert(index, fraction, base, vdd):
                                                               bits=BITS, step=step))
 
     codes = measure.read_table(folder / "codes.txt", 11)
-    first = code_at(codes, SECOND_START - 0.5e-6, vdd)
-    second = code_at(codes, STOP - 0.2e-6, vdd)
+    code = code_at(codes, STOP - 0.2e-6, vdd)
 
     power = measure.read_table(folder / "power.txt", 9)
     window = (power[:, 0] >= POWER_FROM) & (power[:, 0] <= POWER_TO)
@@ -77,9 +77,9 @@ def convert(index, fraction, base, vdd):
                 for n in range(len(SOURCES)))
 
     plates = measure.read_table(folder / "plates.txt", 3)
-    frame = (plates[:, 0] >= SECOND_START - PERIOD / 2) & (plates[:, 0] <= STOP)
+    frame = (plates[:, 0] >= FIRST_START - PERIOD / 2) & (plates[:, 0] <= STOP)
     cm_move = measure.common_mode_move(plates[:, 0], plates[:, 1], plates[:, 2], D9_AT, LAST_TWO_AT)
-    return first, second, watts, float(plates[frame, 1:].min()), float(plates[frame, 1:].max()), cm_move
+    return code, watts, float(plates[frame, 1:].min()), float(plates[frame, 1:].max()), cm_move
 
 
 def main():
@@ -97,13 +97,13 @@ def main():
         results = [job.result() for job in jobs]
         model = model_job.result() if model_job else None
 
-    for fraction, (first, second, watts, low, high, cm_move) in zip(inputs, results):
-        print(f"convert: input {fraction:+.4f} FS gives {second} (first conversion {first}), "
+    for fraction, (code, watts, low, high, cm_move) in zip(inputs, results):
+        print(f"convert: input {fraction:+.4f} FS gives {code}, "
               f"{watts * 1e6:.4f} uW, plates {low:.3f} V to {high:.3f} V, "
               f"common mode {cm_move * 1e3:+.2f} mV at D1 and D0", flush=True)
     if single:
         print("convert: a single input runs no model")
-        print(f"code = {results[0][1]}")
+        print(f"code = {results[0][0]}")
         return
 
     # Convert the same inputs with the model
@@ -116,19 +116,17 @@ def main():
     print("convert: the model converts without comparator noise, like the transient", flush=True)
     modelled = model_sim.convert(path, [fraction * vdd for fraction in inputs], base / "model")
 
-    firsts = [result[0] for result in results]
-    seconds = [result[1] for result in results]
-    for fraction, transistor, code in zip(inputs, seconds, modelled):
+    codes = [result[0] for result in results]
+    for fraction, transistor, code in zip(inputs, codes, modelled):
         print(f"convert: input {fraction:+.4f} FS gives {transistor} on transistors and {code} in the model",
               flush=True)
-    print(f"monotonic = {measure.monotonic(seconds)}")
-    print(f"line_dev_lsb = {measure.line_deviation(inputs, seconds):.4f}")
-    print(f"power_uw = {sum(result[2] for result in results) / len(results) * 1e6:.5f}")
-    print(f"first_second_diff_lsb = {measure.largest_difference(firsts, seconds):g}")
-    print(f"top_min_v = {min(result[3] for result in results):.4f}")
-    print(f"top_max_v = {max(result[4] for result in results):.4f}")
-    print(f"cm_step_mv = {max(abs(result[5]) for result in results) * 1e3:.3f}")
-    print(f"model_dev_lsb = {measure.largest_difference(modelled, seconds):g}")
+    print(f"monotonic = {measure.monotonic(codes)}")
+    print(f"line_dev_lsb = {measure.line_deviation(inputs, codes):.4f}")
+    print(f"power_uw = {sum(result[1] for result in results) / len(results) * 1e6:.5f}")
+    print(f"top_min_v = {min(result[2] for result in results):.4f}")
+    print(f"top_max_v = {max(result[3] for result in results):.4f}")
+    print(f"cm_step_mv = {max(abs(result[4]) for result in results) * 1e3:.3f}")
+    print(f"model_dev_lsb = {measure.largest_difference(modelled, codes):g}")
 
 
 if __name__ == "__main__":

@@ -116,7 +116,8 @@ save v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
 + v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb)
 + v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
 * The 200 ns step ceiling stays, because 500 ns (1 uV from it on every held level)
-* stopped the bootstrap fault's fast-corner run on a time-step failure
+* stopped the bootstrap fault's fast-corner run on a time-step failure. benches/sample.py
+* repeats a run that stops at 200 ns with 100 ns and then 50 ns.
 tran 200n 1621.25u
 
 * Record each level at the rising clock edge where D9 would be evaluated, 1.5625 us after SMP falls

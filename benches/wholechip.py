@@ -54,12 +54,20 @@ def supply():
     return vdd
 
 
+# A step of up to 100 ns that ends on a clock edge has stopped conversions on a time-step
+# failure at that edge, so an unloaded source puts breakpoints 10 ns ahead of every edge
+# and the step into each edge stays short (note on the whole-circuit solver settings).
+AHEAD = (f"Vahead ahead 0 pulse(0 1m {PERIOD / 2 - 10e-9:.6e} 1n 1n 1n {PERIOD / 2:.6e})\n"
+         "Rahead ahead 0 1meg\n")
+
 def clock_and_reset(reset_end):
     """Clock with real edges, and reset released at the time given."""
     return (f"Vclk clk_src 0 pulse(0 {{vdd}} 0 2n 2n {PERIOD / 2 - 2e-9:.6e} {PERIOD:.6e})\n"
             "Rclk clk_src clk 50\n"
             f"Vrst rst_src 0 pwl(0 0 {reset_end:.6e} 0 {reset_end + 2e-9:.6e} {{vdd}})\n"
-            "Rrst rst_src rst_n 50\n")
+            "Rrst rst_src rst_n 50\n"
+            f"{AHEAD}")
+
 
 
 def prepare_top(folder):

@@ -63,7 +63,9 @@ covers the case, or says that it is not built yet.
      - Minor
      - Reset holds SMP low and the plates at reset, and the first frame starts
        with SMP rising.
-     - Sequencer testbench; ``convert.first_second_diff_lsb``
+     - Bench ``logic`` (SMP low and the plates at reset in reset); every row
+       of bench ``convert`` judges the first conversion after a reset of 17
+       cycles, at every corner
    * - R7
      - Plate reset and SMP rising on one edge push a floating top plate below
        VSS at the end of a full-scale conversion.

@@ -233,3 +233,12 @@ def test_script_needs_supply_voltage(tmp_path):
     write_nodes(tmp_path, all_nodes())
     assert run(tmp_path, vdd="").returncode != 0
     assert run(tmp_path, vdd="-1.2").returncode != 0
+
+
+def test_sample_deck_names_on_a_flat_front_end():
+    print("inner bootstrap nodes renamed only when the netlist holds no bootstrap subcircuit")
+    import sample
+    text = "save v(xfe.xswp.gate) v(xfe.xswn.bt) v(topp)\n"
+    assert sample.flat_names(text, "* flat\n.subckt frontend a b\n.ends\n") == \
+        "save v(xfe.xswp_gate) v(xfe.xswn_bt) v(topp)\n"
+    assert sample.flat_names(text, ".subckt bootstrap VIN VOUT\n.ends\n") == text

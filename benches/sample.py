@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Sample bench: the committed deck at the corner, repeated at a smaller step after a time-step failure."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
+import sample_post  # noqa: E402
+import wholechip  # noqa: E402
+
+DECK = blocks.BENCHES / "sample.sp"
+# The kit's models stopped the bootstrap fault's fast-corner run on a time-step failure at
+# 200 ns, so a failed run is repeated at 100 ns and then 50 ns
+LADDER = ("200n", "100n", "50n")
+
+# Inner bootstrap nodes that the deck saves, named through the front end's hierarchy
+INNER = re.compile(r"\bxfe\.(xsw[pn])\.(\w+)")
+
+# Circuit files of each cell that $SIGNOFF_NETLIST can hold
+CELL_FILES = {
+    "frontend": {"frontend.spice", "bootstrap.spice", "cdac.spice"},
+    "comparator": {"comparator.spice"},
+    "bpdrv": {"bpdrv.spice"},
+}
+
+
+def flat_names(text, netlist):
+    """The deck with its inner bootstrap nodes renamed when the front end comes flat.
+
+    signoff flattens a drawn cell and joins the levels below it with underscores, so
+    xfe.xswp.gate becomes xfe.xswp_gate when the netlist holds no bootstrap subcircuit.
+    """
+    if re.search(r"^\.subckt\s+bootstrap\b", netlist, re.I | re.M):
+        return text
+    return INNER.sub(r"xfe.\1_\2", text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", nargs="+", choices=sorted(CELL_FILES), required=True,
+                        help="the blocks whose netlists signoff gives in $SIGNOFF_NETLIST")
+    arguments = parser.parse_args()
+    given = set().union(*(CELL_FILES[cell] for cell in arguments.cells))
+
+    folder = pathlib.Path(wholechip.environment("SIGNOFF_DIR"))
+    netlist = pathlib.Path(wholechip.environment("SIGNOFF_NETLIST")).read_text()
+    step, _log = wholechip.run(folder, "sample",
+                               lambda step: flat_names(blocks.deck_body(DECK, step, LADDER, given), netlist),
+                               steps=LADDER, top=False)
+    print(f"sample: the deck finished with a {step} step ceiling", flush=True)
+    sample_post.main()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.BlockError, OSError, RuntimeError, ValueError) as error:
+        print(f"sample: {error}", file=sys.stderr)
+        sys.exit(1)

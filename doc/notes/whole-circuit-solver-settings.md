@@ -52,11 +52,14 @@ once in 105 s with 10,321 points. The truncation error test, not the ceiling,
 sets the step at the edges, so whole-circuit runs now start at 100 ns and fall
 back to 20 ns and 10 ns. The comparator's block deck keeps its 20 ns ladder.
 
-At the 100 ns ceiling some conversions stop on a time-step failure at one
-comparison edge and are repeated at 20 ns: in a convert run at the typical
-corner the four middle inputs (-0.41 to +0.41 FS) stopped at 90.625 us, the
-rising edge of the D4 comparison of the first conversion, with the first
-drivers and with the break-before-make drivers alike. A 50 ns ceiling stopped
-the same way at +0.1357 FS. The eight inputs still took 1,059 s of CPU time in
-all, against an estimated 1,370 s at 20 ns (eight runs of about 171 s in the
-last clean-clone run before the change), so the ladder stays.
+At the 100 ns ceiling some conversions stopped on a time-step failure at a
+comparison edge and were repeated at 20 ns: 9 of the 24 convert runs of one
+clean-clone `.ci/run`, each at a rising clock edge of the first conversion
+(81.25, 87.5, 90.625 or 96.875 us), with the first drivers and with the
+break-before-make drivers alike. A 50 ns ceiling stopped the same way at
++0.1357 FS. The failures came at the breakpoint that starts the clock edge,
+after a long step. An unloaded source now puts breakpoints 10 ns ahead of every
+clock edge, so the step into an edge stays short, and the five inputs that had
+stopped at the typical corner then completed at 100 ns with their codes
+unchanged (128 to 133 s of CPU time each, against about 230 s for a stopped
+run and its repeat).
