@@ -77,9 +77,16 @@ benches/sampler.sp: benches/gen_sampler.py benches/gen_steps.py
 # Front-end layout from its klayout.db script
 layout: build/layout/frontend.gds
 
+# The kit's PCell library writes a fixed file name in TMPDIR while it loads, so two
+# builds at once (fault copies) clash there, and KLayout then exits 0 without running the
+# script. Each build gets its own TMPDIR, and the old GDS is removed first so that a
+# build that writes none fails.
 build/layout/frontend.gds: layout/frontend.py
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/frontend.py
+	rm -f $@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/frontend.py; \
+	  status=$$?; rm -rf $$scratch; test $$status -eq 0
+	test -s $@
 
 # Datasheet plots from the model bench at the slow corner and the convert bench at typical
 # signoff sim judges the rows of the one corner it runs; the plots are drawn either way
@@ -94,7 +101,8 @@ plots: all
 picture: doc/frontend.png
 
 doc/frontend.png: build/layout/frontend.gds layout/picture.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py; \
+	  status=$$?; rm -rf $$scratch; test $$status -eq 0
 
 # One transistor-level conversion at the typical corner
 # signoff sim exits 1 here because a single input leaves the line rows unmeasured,
