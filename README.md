@@ -31,70 +31,88 @@ VINN ->| bootstrap |-- TOPN -- array N: M 32 16 8 4 2 1 1, L the same |
 
 Every figure below was printed by the whole `signoff run signoff/botaq.toml`
 and `signoff run signoff/frontend.toml` at the end of one `.ci/run` on a clean
-clone, made on 2026-12-25. The front end (both bootstraps and both arrays) is
-drawn, and every bench that holds it simulates its extracted layout
-(capacitance only). The comparator and the drivers are simulated from their
-schematics with estimated wire loads, which is why signoff labels the rows of
-botaq.toml "met on the schematic". Limits are the specification's; rows marked
-own are the design's.
+clone at commit fc6b032, made on 2026-12-25. Both configurations ended
+`SIGNOFF PASS`. The front end (both bootstraps and both arrays) is drawn, and
+every bench that holds it simulates its extracted layout (capacitance only).
+The comparator and the drivers are simulated from their schematics with
+estimated wire loads, which is why signoff labels the rows of botaq.toml "met
+on the schematic". Rows judged on the real-number model are marked model.
+Limits are the specification's; rows marked own are the design's.
 
 | Row | Limit | Result (typical, slow, fast) | Netlist |
 |---|---|---|---|
 | Convert, monotonic | 1 | 1, 1, 1 | extracted front end |
 | Convert, distance from the fitted line | at most 3 LSB | 0, 0, 0.43 LSB | extracted front end |
 | Sample linearly | at most 0.5 LSB | 0.012, 0.020, 0.043 LSB | extracted front end |
-| Hold droop, rail inputs | at most 1 LSB | 0.35 LSB (fast only) | extracted front end |
-| Hold budget (own) | at most 0.5 LSB | 0.35 LSB (fast only) | extracted front end |
+| Hold droop, rail inputs | at most 1 LSB | 0.34 LSB (fast only) | extracted front end |
+| Hold budget (own) | at most 0.5 LSB | 0.34 LSB (fast only) | extracted front end |
 | Comparator offset sigma, 40 samples | at most 3 mV (stretch 2 mV) | 1.28, 1.26, 1.24 mV at VCM - VREF/32, VCM, VCM + VREF/32 (typical only) | schematic |
-| Comparator common-mode move at D1 and D0 (own) | at most 33.75 mV | 3.99, 3.56, 4.49 mV | extracted front end |
-| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.135 uW (typical only) | extracted front end |
+| DAC DNL, RMS mid-scale, 500 draws | at most 0.25 LSB | 0.086, 0.085, 0.086 LSB | model |
+| SNDR, -0.5 dBFS at 2039/4096 fs | at least 57 dB (stretch 59 dB) | 59.91, 59.61, 59.76 dB | model |
+| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.139 uW (typical only) | extracted front end |
+| Model against transistors, eight DC inputs | at most 1 LSB | 1, 0, 1 LSB | model and extracted front end |
+| Sequencer bench against the model | 0 failures | 0 | logic |
+| Sequencer reset test | 0 unknown outputs | 0 | logic |
+| Sequencer flow: violations, slack at slow and fast Liberty, 5 % derate | 0, at least 0 ns | 0, 0.287 ns, 0.122 ns | routed sequencer |
+| Comparator common-mode move at D1 and D0 (own) | at most 33.75 mV | 3.97, 3.43, 4.45 mV | extracted front end |
 | DAC settling after D9 (own) | at most 0.25 LSB | 0.048, 0.044, 0.060 LSB | extracted front end |
 | Switching-table steps (own) | at most 0.25 LSB | 0.047, 0.040, 0.080 LSB | extracted front end |
+| Shoot-through charge at any move or plate reset (own) | at most 1 fC | 0.047, 0.002, 0.044 fC | extracted front end |
+| Driver reference current, every select high (own) | at most 100 nA | 0.07, 0.04, 2.6 nA | schematic |
+| Driver reference current, every select low (own) | at most 100 nA | 0.10, 0.003, 4.4 nA | schematic |
 | Front end: DRC errors, LVS | 0, match | 0, match | layout |
 | Front end: LU.b distance (own) | at most 20 um | 2.62 um | layout |
 | Front end: wide-metal spacing (own) | 0 places | 0 | layout |
-| DAC DNL, SNDR, model agreement | | not built (model) | |
-| Sequencer bench, reset test, flow | | not built | |
+
+The datasheet (`doc/datasheet.md`) lists these with the model's block-run
+figures, the switching energy and the plots.
 
 The comparator is held at VCM and at VCM plus and minus VREF/32, because the
 common mode of the last two decisions moves. The convert bench measures that
-move at 3.6 to 4.5 mV, far inside VREF/32 (33.75 mV at the lowest VREF), and
+move at 3.4 to 4.5 mV, far inside VREF/32 (33.75 mV at the lowest VREF), and
 the offset sigma agrees within 0.04 mV at all three common modes. The comparator
 decides 0.6 mV of overdrive in 19.8 to 25.6 ns over the 120 runs at the
 typical corner.
 
 The eight convert inputs give codes 18, 159, 300, 441, 582, 723, 864 and
-1005 at the typical and slow corners, each 141 codes apart, and the first and
-second conversions after reset agree exactly. The codes spread by 1/alpha,
-because the drawn array has a top-plate ratio alpha of 0.984 at the typical
-corner (0.986 slow, 0.983 fast, from the steps bench), against 0.990 on the
-schematic. Of the 100.6 fF of extracted TOP capacitance beside the units,
-71.7 fF lies to the side's own bottom plates and scales with the array, and
-26.6 fF (0.84 % of the array) lies to VSS, above the plan's 0.5 % share for
-wiring. The top plates stay between -0.102 V and 1.170 V at the typical
-corner. Power is 0.104 uW at the slow corner and 0.42 uW at the fast corner,
-where leakage dominates. The drawn front end occupies 201.1 um by 86.2 um
-(17,338 um2, 0.0173 mm2) and carries 1,792 fF of extracted wiring
-capacitance.
+1005 at the typical and slow corners, each 141 codes apart. The model gives
+the same codes except 1006 at +0.95 FS at typical, and 299, 724 and 1007 against
+300, 723 and 1006 at fast. The codes spread by 1/alpha, because the drawn array
+has a top-plate ratio alpha of 0.984 at the typical corner (0.986 slow, 0.983
+fast, from the steps deck), against 0.990 on the schematic. Of the 100.6 fF of
+extracted TOP capacitance beside the units, 71.7 fF lies to the side's own
+bottom plates and scales with the array, and 26.6 fF (0.84 % of the array)
+lies to VSS, above the plan's 0.5 % share for wiring. The top plates stay
+between -0.062 V and 1.171 V at the typical corner. Power is 0.105 uW at the
+slow corner and 0.53 uW at the fast corner, where leakage dominates. The drawn
+front end occupies 201.1 um by 86.2 um (17,338 um2, 0.0173 mm2) and carries
+1,792 fF of extracted wiring capacitance. The routed sequencer holds 862 cells
+(12,378 um2 of cell area).
 
-Every planted fault is caught. The comparator input pair at the kit's
-minimum gate length raises the offset sigma to 4.84 to 4.86 mV. The bootstrap
-gate pull-up on VDD raises the sampling deviation to 20.8 to 88.6 LSB. One
-dummy's CM and AQ selects swapped at the top level raise the step error to
-2.00 to 2.05 LSB. One M6 unit wired to M5 in the layout script fails LVS.
+The model takes its parameters from block runs at each corner. The
+comparator's input noise, a `.noise` estimate, is 0.45, 0.44 and 0.46 mV RMS,
+and the model's switching energy is -5.12 C VREF^2 without the plate reset and
+58.76 C VREF^2 with it at the typical corner, against -5.40 and 58.48 in the
+published design.
 
-The whole `.ci/run` took 22.6 minutes of wall time on 8 cores and
-134.8 minutes of CPU time (the limit is 150), so a 2-core machine needs
-about 70 minutes. One whole-circuit conversion run (157 us of transient, two
-conversions) costs 2.9 minutes of CPU time at the typical corner on the
-extracted front end, against 1.6 minutes in the first landing. The
-extraction is not the cause: the same run on the schematic took 3.9 minutes,
-with one repeat after a time-step failure. The cause of the rise was not
-isolated; the truncation tolerance alone costs about 1 % (the note on the
-whole-circuit solver settings).
+Every planted fault is caught. The comparator input pair at the kit's minimum
+gate length raises the offset sigma to 4.84 to 4.86 mV. The bootstrap gate
+pull-up on VDD raises the sampling deviation to 20.1 to 88.6 LSB, and through
+the model lowers the SNDR to 30.6, 28.1 and 26.6 dB. One dummy's CM and AQ
+selects swapped at the top level raise the step error to 2.00 to 2.05 LSB. D1
+inverted in the Vaq truth table gives 1,564 failed checks in the sequencer
+bench. One M6 unit wired to M5 in the layout script fails LVS.
 
-Unmet and unbuilt items are listed in `signoff/pending`, which `signoff run`
-prints with their reasons.
+The whole `.ci/run` took 26.8 minutes of wall time on 8 cores and
+123.6 minutes of CPU time (the limit is 150), so a 2-core machine needs about
+62 minutes. One whole-circuit convert run (107 us of transient, one
+conversion after a reset of 17 cycles) took 74 s of CPU time at the typical
+corner (input +0.299074 FS, run by hand after the clean-clone run). The convert bench judges the first conversion after
+reset, and the reasons are in the note on the convert bench's first
+conversion.
+
+Items that are not done or not met are listed in `signoff/pending`, which
+`signoff run` prints with their reasons.
 
 ## Getting started
 
@@ -117,7 +135,7 @@ Verilator and in Icarus, and then runs `signoff run` whole on each
 configuration in `signoff/`. `.ci/run` is these two commands.
 
 To run one transistor-level conversion at the typical corner (input +0.3 of
-full scale, about 2 minutes of one core) and print its code:
+full scale, about 75 s of one core) and print its code:
 
 ```
 make demo INPUT=0.3
@@ -128,8 +146,8 @@ Icarus interface), Icarus Verilog 13, Verilator 5, Yosys with read_slang and
 OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout 0.30 with
 the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off
 command that judges every row against the locked limits. Only a run whose last line is `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+signed off. `SIGNOFF OPEN` would mean that everything that failed is on the
+pending list.
 
 ## Ports
 

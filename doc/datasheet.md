@@ -56,7 +56,42 @@ figure below was printed by `signoff run signoff/botaq.toml` in the clean-clone
 slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C,
 best-case passives) corners.
 
-FIGURES
+| Figure | Limit | Typical | Slow | Fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Resolution | | 10 bits | | | | |
+| Sample rate (clock 320 kHz) | | 20 kS/s | | | | |
+| SNDR, -0.5 dBFS sine at 2039/4096 of the sample rate, 4096 points | at least 57 dB (stretch 59 dB) | 59.91 dB | 59.61 dB | 59.76 dB | model | model |
+| RMS mid-scale DNL, 500 mismatch draws at 0.25 % unit sigma | at most 0.25 LSB | 0.086 LSB | 0.085 LSB | 0.086 LSB | model | model |
+| Largest code difference, model against transistors, eight DC inputs | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and extracted | convert |
+| Eight DC inputs from -0.95 to +0.95 FS: monotonic | monotonic | yes | yes | yes | extracted | convert |
+| Eight DC inputs: largest distance from the fitted line | at most 3 LSB | 0 LSB | 0 LSB | 0.43 LSB | extracted | convert |
+| Held value against a straight line, 33 levels | at most 0.5 LSB | 0.012 LSB | 0.020 LSB | 0.043 LSB | extracted | sample |
+| Hold droop over one conversion, rail inputs | at most 1 LSB | | | 0.34 LSB | extracted | hold |
+| Comparator offset sigma, 40 samples, at VCM - VREF/32, VCM and VCM + VREF/32 | at most 3 mV (stretch 2 mV) | 1.28, 1.26, 1.24 mV | | | schematic | comparator |
+| Comparator decision time at 0.6 mV overdrive, 120 runs | | 19.8 to 25.6 ns | | | schematic | comparator |
+| Comparator nominal offset | | -0.024 mV | +0.024 mV | -0.024 mV | schematic | model (block run) |
+| Comparator input noise (estimate from .noise) | | 0.45 mV RMS | 0.44 mV RMS | 0.46 mV RMS | schematic, estimate | model (block run) |
+| Comparator common-mode move at D1 and D0 from D9 | at most 33.75 mV (own) | 4.0 mV | 3.4 mV | 4.5 mV | extracted | convert |
+| Power from VDD, VREF, VCM and VAQ, sequencer excluded | at most 0.5 uW | 0.139 uW | 0.105 uW | 0.53 uW | extracted | convert |
+| Top-plate ratio alpha | | 0.984 | 0.986 | 0.983 | extracted | steps |
+| Largest switching-table step error | at most 0.25 LSB (own) | 0.047 LSB | 0.040 LSB | 0.080 LSB | extracted | steps |
+| DAC settling residual after the D9 step | at most 0.25 LSB (own) | 0.048 LSB | 0.044 LSB | 0.060 LSB | extracted | settle |
+| Largest charge from one reference to another through a plate | at most 1 fC (own) | 0.047 fC | 0.002 fC | 0.044 fC | extracted | steps |
+| Steady reference current of a driver, every select high | at most 100 nA (own) | 0.07 nA | 0.04 nA | 2.6 nA | schematic | drivers |
+| Largest bootstrap device voltage (gate-source) | at most VDD (own rule) | 1.236 V | 1.112 V | 1.362 V | extracted | sample |
+| Average switching energy without and with the plate reset | | -5.12 and 58.76 C VREF^2 | -5.15 and 58.73 | -5.08 and 58.80 | model | model |
+| Front end: DRC errors, LVS | 0, match | 0, match | | | layout | frontend.toml |
+| Front-end area | | 201.1 um by 86.2 um (0.0173 mm2) | | | layout | |
+| Sequencer: cells, cell area | | 862 cells, 12,378 um2 | | | flow | flow |
+| Sequencer: routing and timing violations | 0 | 0 | | | flow | flow |
+| Sequencer: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.287 ns (slow Liberty) | 0.122 ns (fast Liberty) | flow | flow |
+| Sequencer bench against the model, failed checks; reset test, unknown outputs | 0; 0 | 0; 0 | | | logic | logic, logic_reset |
+
+The power at the fast corner is above the typical limit, which the
+specification sets at the typical corner only. Leakage sets it at 70 C.
+The bootstrap devices see up to 34 to 42 mV above VDD for a few nanoseconds at
+the logic edges. That departure from the design's rule is listed as open in
+`signoff/pending`.
 
 ## Changes from the published 0.6 V design
 
@@ -75,16 +110,18 @@ sections 2 and 4, ported to this process with these changes.
   kT/C noise (51 uV RMS differential) does not bind.
 - The comparator common mode moves in the last two cycles, where one dummy on
   one side moves at a time. The specification allows up to VREF/32 (33.75 mV
-  at the lowest VREF); the convert bench measures the move at D1 and D0 from
-  its value at D9, and the comparator's offset is held at VCM and at VCM plus
-  and minus VREF/32.
+  at the lowest VREF). The Vaq steps alone move it by at most 3 VREF/1024
+  (3.5 mV at 1.2 V), and the convert bench measures 3.4 to 4.5 mV at D1 and D0
+  against its value at D9, leakage included. The comparator's offset is held
+  at VCM and at VCM plus and minus VREF/32, and agrees within 0.04 mV.
 
 ## Switching energy
 
 The model drives the real sequencer with every code's decisions and sums, over
 each plate move, the energy that each reference delivers, with energy returned
 to a reference counted negative. With the extracted capacitances of the
-typical corner it gives ENERGY_TYPICAL. The published figures are -5.40 C VREF^2
+typical corner it gives -5.12 C VREF^2 without the reset and 58.76 C VREF^2 with
+it, and the slow and fast corners agree within 0.1 C VREF^2 (model bench). The published figures are -5.40 C VREF^2
 without the reset and 58.48 C VREF^2 with it (reset energy 63.88 C VREF^2). The
 same routine gives 1363.3 C VREF^2 for a conventional 10-bit switching table,
 the usual reference figure. The model's own test, on the ideal array, gives

@@ -54,3 +54,9 @@ Whole-circuit runs at the 100 ns step ceiling stop on a time-step failure at
 some inputs with either decode and with the first drivers alike (at 90.625 us,
 the D4 comparison, for +0.1357 FS at typical), and are repeated at 20 ns as
 before.
+
+The power at the fast corner, which no row judges, rose from 0.42 uW in the
+clean-clone run before this change to 0.53 uW in the one after it. The convert
+bench's power window moved to the first conversion between the two runs as
+well, and which change moved the figure was not isolated. The typical figure
+went from 0.135 to 0.139 uW against the 0.5 uW limit.
