@@ -82,7 +82,7 @@ has a top-plate ratio alpha of 0.984 at the typical corner (0.986 slow, 0.983
 fast, from the steps deck), against 0.990 on the schematic. Of the 100.6 fF of
 extracted TOP capacitance beside the units, 71.7 fF lies to the side's own
 bottom plates and scales with the array, and 26.6 fF (0.84 % of the array)
-lies to VSS, above the plan's 0.5 % share for wiring. The top plates stay
+lies to VSS, above the design's 0.5 % share for wiring. The top plates stay
 between -0.062 V and 1.171 V at the typical corner. Power is 0.105 uW at the
 slow corner and 0.53 uW at the fast corner, where leakage dominates. The drawn
 front end occupies 201.1 um by 86.2 um (17,338 um2, 0.0173 mm2) and carries
