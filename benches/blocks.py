@@ -21,8 +21,13 @@ BENCHES = ROOT / "benches"
 CIRCUITS = ROOT / "circuits"
 KIT_MIM = pathlib.Path("ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib")
 
-# Cell files that $SIGNOFF_NETLIST already holds, extracted or as schematics
-CELL_FILES = {"frontend.spice", "bootstrap.spice", "cdac.spice", "bpdrv.spice", "comparator.spice"}
+# Circuit files of each cell that $SIGNOFF_NETLIST can hold, extracted or as schematics
+CELL_FILES_BY_CELL = {
+    "frontend": {"frontend.spice", "bootstrap.spice", "cdac.spice"},
+    "comparator": {"comparator.spice"},
+    "bpdrv": {"bpdrv.spice"},
+}
+CELL_FILES = set().union(*CELL_FILES_BY_CELL.values())
 INCLUDE = re.compile(r"^\.include\s+\.\./circuits/(\S+)\s*$", re.M)
 TRAN = re.compile(r"^(\.?tran) (\S+) ", re.M)
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)

@@ -20,31 +20,21 @@ LADDER = ("200n", "100n", "50n")
 # Inner bootstrap nodes that the deck saves, named through the front end's hierarchy
 INNER = re.compile(r"\bxfe\.(xsw[pn])\.(\w+)")
 
-# Circuit files of each cell that $SIGNOFF_NETLIST can hold
-CELL_FILES = {
-    "frontend": {"frontend.spice", "bootstrap.spice", "cdac.spice"},
-    "comparator": {"comparator.spice"},
-    "bpdrv": {"bpdrv.spice"},
-}
-
 
 def flat_names(text, netlist):
-    """The deck with its inner bootstrap nodes renamed when the front end comes flat.
-
-    signoff flattens a drawn cell and joins the levels below it with underscores, so
-    xfe.xswp.gate becomes xfe.xswp_gate when the netlist holds no bootstrap subcircuit.
-    """
+    """The deck with its inner bootstrap nodes given their flat names (sample_post.node_names)
+    when the netlist holds the front end flat, with no bootstrap subcircuit."""
     if re.search(r"^\.subckt\s+bootstrap\b", netlist, re.I | re.M):
         return text
-    return INNER.sub(r"xfe.\1_\2", text)
+    return INNER.sub(lambda match: sample_post.node_names(f"xfe.{match.group(1)}", match.group(2))[-1], text)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", choices=sorted(CELL_FILES), required=True,
+    parser.add_argument("--cells", nargs="+", choices=sorted(blocks.CELL_FILES_BY_CELL), required=True,
                         help="the blocks whose netlists signoff gives in $SIGNOFF_NETLIST")
     arguments = parser.parse_args()
-    given = set().union(*(CELL_FILES[cell] for cell in arguments.cells))
+    given = set().union(*(blocks.CELL_FILES_BY_CELL[cell] for cell in arguments.cells))
 
     folder = pathlib.Path(wholechip.environment("SIGNOFF_DIR"))
     netlist = pathlib.Path(wholechip.environment("SIGNOFF_NETLIST")).read_text()
