@@ -79,13 +79,15 @@ layout: build/layout/frontend.gds
 
 # The kit's PCell library writes a fixed file name in TMPDIR while it loads, so two
 # builds at once (fault copies) clash there, and KLayout then exits 0 without running the
-# script. Each build gets its own TMPDIR, and the old GDS is removed first so that a
-# build that writes none fails.
+# script. Each KLayout run gets its own TMPDIR, and the old GDS is removed first so that
+# a build that writes none fails.
+klayout_run = scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r $(1); \
+  status=$$?; rm -rf $$scratch; test $$status -eq 0
+
 build/layout/frontend.gds: layout/frontend.py
 	mkdir -p build/layout
 	rm -f $@
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/frontend.py; \
-	  status=$$?; rm -rf $$scratch; test $$status -eq 0
+	$(call klayout_run,layout/frontend.py)
 	test -s $@
 
 # Datasheet plots from the model bench at the slow corner and the convert bench at typical
@@ -101,8 +103,7 @@ plots: all
 picture: doc/frontend.png
 
 doc/frontend.png: build/layout/frontend.gds layout/picture.py
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py; \
-	  status=$$?; rm -rf $$scratch; test $$status -eq 0
+	$(call klayout_run,layout/picture.py)
 
 # One transistor-level conversion at the typical corner
 # signoff sim exits 1 here because a single input leaves the line rows unmeasured,
