@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import comparator  # noqa: E402
+import handover  # noqa: E402
 import measure  # noqa: E402
 import offset  # noqa: E402
 import steps_post  # noqa: E402
@@ -255,8 +256,12 @@ def offset_run(folder, vdd):
     if len(decisions) != 1:
         raise BlockError("the trip search printed no decision time")
     trip = offset.trip_point(offset.read_trials(folder / offset.RECORDS), vdd)
+    try:
+        integration, _both = handover.shortest_handover(folder, vdd)
+    except handover.HandoverError as error:
+        raise BlockError(f"comparator hand-over: {error}") from None
     print(f"blocks: comparator trip search finished with a {step} step ceiling", flush=True)
-    return trip, float(decisions[0]) * 1e-9
+    return trip, float(decisions[0]) * 1e-9, integration
 
 
 def noise_run(folder):
@@ -280,15 +285,13 @@ def run_blocks(base, vdd):
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
-    trip, decision = results["offset"]
+    trip, decision, integration = results["offset"]
     rows, _measured, _ideal, alpha, _errors = steps_post.evaluate(
         steps_post.read_moves(base / "steps" / steps_post.RECORDS), vdd)
     ratios, parts = group_steps(rows, vdd)
     inputs, held, start, end = read_levels(base / "sampler" / "levels.txt")
     sigma, area = unit_sigma(kit_mim().read_text(), (CIRCUITS / "gen_cdac.py").read_text())
 
-    # Take the integration time as half the decision time, ahead of the latch's regeneration
-    integration = decision / 2
     parameters = {"vref": vdd}
     parameters.update(capacitances(ratios))
     parameters["comp_offset_v"] = trip
@@ -303,6 +306,7 @@ def run_blocks(base, vdd):
     report = {
         "alpha": alpha,
         "decision_ns": decision * 1e9,
+        "handover_ns": integration * 1e9,
         "noise_density_nv": results["noise"] * 1e9,
         "unit_area_um2": area,
         "parts": parts,
@@ -325,8 +329,9 @@ def print_report(parameters, report):
     print(f"blocks: alpha {report['alpha']:.5f}, parasitic {parameters['cpar_p']:.3f} and "
           f"{parameters['cpar_n']:.3f} units on P and N", flush=True)
     print(f"blocks: comparator offset {parameters['comp_offset_v'] * 1e3:+.4f} mV, decision "
-          f"{report['decision_ns']:.2f} ns, input noise {report['noise_density_nv']:.2f} nV/rtHz at 1 MHz, "
-          f"{parameters['comp_noise_v'] * 1e3:.4f} mV RMS (a .noise estimate)", flush=True)
+          f"{report['decision_ns']:.2f} ns, hand-over {report['handover_ns']:.2f} ns, input noise "
+          f"{report['noise_density_nv']:.2f} nV/rtHz at 1 MHz, {parameters['comp_noise_v'] * 1e3:.4f} mV RMS "
+          "(a .noise estimate integrated up to the hand-over)", flush=True)
     print(f"blocks: sampler a0 {parameters['sampler_a0'] * 1e3:+.4f} mV, a1 {parameters['sampler_a1']:.6f}, "
           f"a2 {parameters['sampler_a2']:+.4g} /V, a3 {parameters['sampler_a3']:+.4g} /V2, "
           f"line deviation {report['sampler_dev_lsb']:.4f} LSB", flush=True)

@@ -7,6 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import handover  # noqa: E402
 import offset  # noqa: E402
 import wholechip  # noqa: E402
 
@@ -35,12 +36,16 @@ def main():
         raise SystemExit("comparator: the search printed no decision time")
 
     offset.main()
+    shortest, both = handover.shortest_handover(folder, wholechip.supply())
+    print(f"comparator: the latch takes over {both[0] * 1e9:.3f} ns after the clock edge for OUTP and "
+          f"{both[1] * 1e9:.3f} ns for OUTN", flush=True)
     print(f"decision_ns = {decisions[0]}")
+    print(f"handover_ns = {shortest * 1e9:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (offset.OffsetError, OSError, RuntimeError) as error:
+    except (offset.OffsetError, handover.HandoverError, OSError, RuntimeError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         sys.exit(1)

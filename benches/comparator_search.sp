@@ -60,8 +60,10 @@ cwirebn cmpnb 0 2f
 * Step ceiling, lowered by the bench when the kit's models stop a run
 set tstep = 20n
 
-* Save only what the search reads
-save v(outp) v(outn) v(clk) v(vdd)
+* Save only what the search reads, with the stage outputs for the hand-over time
+save v(outp) v(outn) v(clk) v(vdd) v(xdut.dip) v(xdut.din) v(xdut.lp) v(xdut.ln)
+set wr_singlescale
+set wr_vecnames
 
 * Keep every scalar in the constant plot, because a vector made after a run is lost at the next one
 let window = 50m
@@ -136,6 +138,7 @@ if bracketed
   meas tran outprise when v(outp)=$&half rise=1 td=3.2u
   meas tran heldlow find v(outp) at=4.65u
   let rising = (outprise - clockrise) * 1e9
+  wrdata handover_rise.txt v(clk) v(xdut.dip) v(xdut.din) v(xdut.lp) v(xdut.ln)
   if heldlow gt half
     let held = 0
   end
@@ -150,6 +153,7 @@ if bracketed
   meas tran outnrise when v(outn)=$&half rise=1 td=3.2u
   meas tran heldhigh find v(outp) at=4.65u
   let falling = (outnrise - clockfall) * 1e9
+  wrdata handover_fall.txt v(clk) v(xdut.dip) v(xdut.din) v(xdut.lp) v(xdut.ln)
   if heldhigh lt half
     let held = 0
   end
