@@ -12,7 +12,7 @@ KIT_KLAYOUT ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 INPUT ?= 0.3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test unit logic logic-reset model model-test flow layout picture plots rules signoff clean
+.PHONY: all demo test unit logic logic-reset model model-test flow layout picture plots rules crossings signoff clean
 
 all: build/botaq_seq.vvp circuits/cdac.spice benches/steps.sp benches/sampler.sp build/layout/frontend.gds \
      build/model/botaq_model
@@ -132,6 +132,11 @@ flow:
 # LU.b and wide-metal spacing on the front-end layout, beside the kit's DRC
 rules: build/layout/frontend.gds
 	$(PYTHON) layout/rules.py build/layout/frontend.gds frontend
+
+# Every bench at the crossings of the ranges, outside CI, and its table in doc/
+crossings: all
+	$(PYTHON) crossings/run.py
+	$(PYTHON) doc/crossings.py build/crossings
 
 signoff: all
 	@for config in $(CONFIGS); do \
