@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import comparator  # noqa: E402
+import gen_steps  # noqa: E402
 import handover  # noqa: E402
 import measure  # noqa: E402
 import offset  # noqa: E402
@@ -81,9 +82,13 @@ class BlockError(Exception):
     pass
 
 
-def deck_body(path, step, ladder, given=CELL_FILES):
-    """A committed deck without the includes of the given cell files and its .end, at the given step ceiling."""
-    text = pathlib.Path(path).read_text()
+def deck_body(path, step, ladder, given=CELL_FILES, text=None):
+    """A committed deck without the includes of the given cell files and its .end, at the given step ceiling.
+
+    text stands in for the file's text where the deck is typed out at run time.
+    """
+    if text is None:
+        text = pathlib.Path(path).read_text()
 
     def include(match):
         name = match.group(1)
@@ -99,9 +104,10 @@ def deck_body(path, step, ladder, given=CELL_FILES):
     return TRAN.sub(lambda match: f"{match.group(1)} {step} ", text)
 
 
-def run_deck(folder, name, ladder):
+def run_deck(folder, name, ladder, text=None):
     path = BENCHES / f"{name}.sp"
-    step, log = wholechip.run(folder, name, lambda step: deck_body(path, step, ladder), steps=ladder, top=False)
+    step, log = wholechip.run(folder, name, lambda step: deck_body(path, step, ladder, text=text), steps=ladder,
+                              top=False)
     print(f"blocks: {name} finished with a {step} step ceiling", flush=True)
     return log
 
@@ -276,7 +282,7 @@ def run_blocks(base, vdd):
     jobs = {
         "offset": lambda: offset_run(base / "offset", vdd),
         "noise": lambda: noise_run(base / "noise"),
-        "steps": lambda: run_deck(base / "steps", "steps", LADDERS["steps"]),
+        "steps": lambda: run_deck(base / "steps", "steps", LADDERS["steps"], text=gen_steps.deck(currents=False)),
         "settle": lambda: run_deck(base / "settle", "settle", LADDERS["settle"]),
         "sampler": lambda: run_deck(base / "sampler", "sampler", LADDERS["sampler"]),
     }

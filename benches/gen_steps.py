@@ -223,7 +223,9 @@ def instances():
     ]
 
 
-def deck():
+def deck(currents=True):
+    """The steps deck; without currents it leaves out the switch currents that only the
+    shoot-through figure reads, for the model's block run."""
     states, smp, rows, stop = schedule()
     lines = preamble("BOTAQ switching-table steps through the top level's drivers", "gen_steps.py")
     lines += [
@@ -260,7 +262,7 @@ def deck():
         times["before"].append(f"{before:.9e}")
         times["after"].append(f"{after:.9e}")
     count = len(rows)
-    currents = switch_currents()
+    currents = switch_currents() if currents else []
     records = ["v(vref)", "v(vcm)", "v(vaq)"] + [f"v({plate})" for plate in plates]
     lines += [
         ".control",
@@ -289,13 +291,18 @@ def deck():
         "  let row = row + 1",
         "end",
         "",
-        "* Sum the channel currents of each switch and record them with the plates and references",
-        "* ids is a magnitude, so the post script takes each direction from the voltages.",
-        *[f"let {name} = {' + '.join(devices)}" for name, devices in currents],
-        *wrap("settype current", [name for name, _ in currents]),
-        "set filetype=ascii",
-        *wrap("write switches.raw", records + [name for name, _ in currents]),
-        "",
+    ]
+    if currents:
+        lines += [
+            "* Sum the channel currents of each switch and record them with the plates and references",
+            "* ids is a magnitude, so the post script takes each direction from the voltages.",
+            *[f"let {name} = {' + '.join(devices)}" for name, devices in currents],
+            *wrap("settype current", [name for name, _ in currents]),
+            "set filetype=ascii",
+            *wrap("write switches.raw", records + [name for name, _ in currents]),
+            "",
+        ]
+    lines += [
         "* Write one row a move, with the conversion number as the scale",
         "* wrdata keeps every digit that a measure holds, where echo keeps six.",
         "setplot new",

@@ -136,3 +136,15 @@ def test_edges_cover_every_move_and_reset_inside_the_run():
     for earlier, later in zip(edges, edges[1:]):
         assert earlier[3] < later[2]
     assert edges[-1][3] < stop
+
+
+def test_deck_without_currents_keeps_the_plates():
+    full = gen_steps.deck()
+    plates = gen_steps.deck(currents=False)
+    assert "[ids]" in full and "switches.raw" in full
+    assert "[ids]" not in plates and "switches.raw" not in plates
+    for line in ("wrdata steps.txt bit d9 decision p_before n_before p_after n_after",
+                 "wrdata transitions.txt edge_bit edge_start edge_end"):
+        assert line in plates
+    tran = [line for line in full.splitlines() if line.startswith("tran ")]
+    assert tran and tran == [line for line in plates.splitlines() if line.startswith("tran ")]
