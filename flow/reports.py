@@ -144,3 +144,114 @@ def worst(*slacks):
     for slack in slacks:
         _number(str(slack), "slack")
     return min(slacks)
+
+
+# Power report and its activity
+
+POWER_PARTS = ("internal", "switching", "leakage")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_SCALE_UW = {"Watts": 1e6}
+POWER_UNIT = re.compile(r"^\s+Power\s+Power\s+Power\s+Power \((\S+)\)\s*$", re.M)
+POWER_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)%$", re.M)
+ANNOTATED = re.compile(r"^Annotated (\S+) pin activities\.$", re.M)
+ANNOTATION_ROW = re.compile(r"^(vcd|unannotated)\s+(\S+)$", re.M)
+VCD_WARNING = re.compile(r"^\[WARNING STA-145\d\].*$", re.M)
+
+
+def _power_section(log, corner):
+    """The text between the markers that power.tcl prints around report_power."""
+    begins = log.count("power: begin")
+    ends = log.count("power: end")
+    if begins != 1 or ends != 1:
+        raise ReportError(f"{corner} power: expected one report between markers, "
+                          f"found {begins} begin and {ends} end markers")
+    section = log.split("power: begin", 1)[1].split("power: end", 1)[0]
+    if not section.strip():
+        raise ReportError(f"{corner} power: empty report")
+    return section
+
+
+def power(log, corner):
+    """Internal, switching, leakage and total power in uW from one report_power.
+
+    Every part must be positive, and the groups and the parts must add up to
+    the total, so that a truncated or garbled report fails.
+    """
+    section = _power_section(log, corner)
+    units = POWER_UNIT.findall(section)
+    if len(units) != 1:
+        raise ReportError(f"{corner} power: expected one unit header, found {len(units)}")
+    if units[0] not in POWER_SCALE_UW:
+        raise ReportError(f"{corner} power: unknown unit '{units[0]}'")
+    scale = POWER_SCALE_UW[units[0]]
+
+    rows = {}
+    for name, *values in POWER_ROW.findall(section):
+        if name in rows:
+            raise ReportError(f"{corner} power: row {name} printed twice")
+        rows[name] = [_number(value, f"{corner} power, {name}") for value in values]
+    missing = [name for name in (*POWER_GROUPS, "Total") if name not in rows]
+    if missing:
+        raise ReportError(f"{corner} power: no {', '.join(missing)} row")
+
+    # Check the sums, to within the rounding of four digits
+    total = rows["Total"][3]
+    parts = dict(zip(POWER_PARTS, rows["Total"][:3]))
+    tolerance = 1e-3 * abs(total)
+    if abs(sum(parts.values()) - total) > tolerance:
+        raise ReportError(f"{corner} power: parts add up to {sum(parts.values())}, the total is {total}")
+    for column, name in enumerate((*POWER_PARTS, "total")):
+        groups = sum(rows[group][column] for group in POWER_GROUPS)
+        if abs(groups - rows["Total"][column]) > tolerance:
+            raise ReportError(f"{corner} power: the groups add up to {groups} {name}, "
+                              f"the total row gives {rows['Total'][column]}")
+
+    figures = {name: value * scale for name, value in parts.items()}
+    figures["total"] = total * scale
+    for name, value in figures.items():
+        if not value > 0:
+            raise ReportError(f"{corner} power: {name} is {value}, not positive")
+    return figures
+
+
+def activity_annotation(log, corner):
+    """Pins annotated from the VCD; every pin must be, and the reader must not warn."""
+    warnings = VCD_WARNING.findall(log)
+    if warnings:
+        raise ReportError(f"{corner} power: the VCD reader warned: {warnings[0]}")
+    found = ANNOTATED.findall(log)
+    if len(found) != 1:
+        raise ReportError(f"{corner} power: expected one 'Annotated ... pin activities' line, found {len(found)}")
+    annotated = _count(found[0], f"{corner} power, annotated pins")
+    # The annotation report leaves out the vcd row when no pin matched
+    rows = {}
+    for source, count in ANNOTATION_ROW.findall(log):
+        if source in rows:
+            raise ReportError(f"{corner} power: {source} row printed twice")
+        rows[source] = _count(count, f"{corner} power, {source} pins")
+    if "unannotated" not in rows:
+        raise ReportError(f"{corner} power: no activity annotation report")
+    from_vcd = rows.get("vcd", 0)
+    unannotated = rows["unannotated"]
+    if annotated == 0 or from_vcd != annotated:
+        raise ReportError(f"{corner} power: {annotated} pins annotated, {from_vcd} from the VCD")
+    if unannotated != 0:
+        raise ReportError(f"{corner} power: {unannotated} pins without activity from the VCD")
+    return annotated
+
+
+def vcd_span(text):
+    """Time in s from the first to the last time stamp of a VCD."""
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not scale:
+        raise ReportError("VCD: no timescale")
+    unit = int(scale.group(1)) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale.group(2)]
+    if "$enddefinitions" not in text:
+        raise ReportError("VCD: no end of definitions")
+    body = text.split("$enddefinitions", 1)[1]
+    stamps = [_count(stamp, "VCD time stamp") for stamp in re.findall(r"^#(\S+)\s*$", body, re.M)]
+    if len(stamps) < 2:
+        raise ReportError("VCD: fewer than two time stamps")
+    if stamps != sorted(stamps):
+        raise ReportError("VCD: time stamps out of order")
+    return (stamps[-1] - stamps[0]) * unit

@@ -202,3 +202,153 @@ def test_flow_missing_reports_fail_without_figures(tmp_path):
         _, config, cores = call.split()
         assert config == str(ROOT / "flow" / "config.mk")
         assert cores == "1"
+
+
+# Power report
+
+def power_log(**rows):
+    """The typical power log with whole rows replaced, or removed where None."""
+    lines = []
+    for line in case("power_typical.log").splitlines():
+        name = line.split(" ", 1)[0]
+        if name in rows:
+            if rows[name] is None:
+                continue
+            line = rows[name]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_power_known_answer():
+    figures = reports.power(case("power_typical.log"), "typical")
+    assert figures["internal"] == pytest.approx(4.0924, rel=1e-6)
+    assert figures["switching"] == pytest.approx(1.0715, rel=1e-6)
+    assert figures["leakage"] == pytest.approx(0.17736, rel=1e-6)
+    assert figures["total"] == pytest.approx(5.3413, rel=1e-6)
+
+
+@pytest.mark.parametrize("unit", ["(mW)", "(uW)", "(W)", "()"])
+def test_power_other_unit_fails(unit):
+    # The same digits in milliwatts would be read 1000 times too low
+    text = case("power_typical.log").replace("(Watts)", unit)
+    with pytest.raises(ReportError):
+        reports.power(text, "typical")
+
+
+def test_power_scaled_report_reads_scaled():
+    text = case("power_typical.log").replace("e-06", "e-03").replace("e-07", "e-04").replace("e-08", "e-05")
+    figures = reports.power(text, "typical")
+    assert figures["total"] == pytest.approx(5341.3, rel=1e-6)
+    assert figures["leakage"] == pytest.approx(177.36, rel=1e-6)
+
+
+@pytest.mark.parametrize("rows", [
+    {"Total": None},
+    {"Clock": None},
+    {"Pad": None},
+    {"Total": "Total                4.0924e-06 1.0715e-06 1.7736e-07 6.3413e-06 100.0%"},
+    {"Total": "Total                5.0924e-06 1.0715e-06 1.7736e-07 6.3413e-06 100.0%"},
+    {"Sequential": "Sequential           2.1983e-06 2.3079e-08 5.9798e-08 2.2812e-07  42.7%"},
+    {"Clock": "Clock                1.8262e-06 8.4842e-07 5.8237e-08 2.7328e-O6  51.2%"},
+    {"Total": "Total                4.0924e-06 1.0715e-06 nan 5.3413e-06 100.0%"},
+])
+def test_power_garbled_rows_fail(rows):
+    with pytest.raises(ReportError):
+        reports.power(power_log(**rows), "typical")
+
+
+def test_power_zero_leakage_fails():
+    text = power_log(Sequential="Sequential           2.1983e-06 2.3079e-08 0.0000e+00 2.2214e-06  42.7%",
+                     Combinational="Combinational        6.7850e-08 2.0005e-07 0.0000e+00 2.6790e-07   6.1%",
+                     Clock="Clock                1.8262e-06 8.4842e-07 0.0000e+00 2.6746e-06  51.2%",
+                     Total="Total                4.0924e-06 1.0715e-06 0.0000e+00 5.1639e-06 100.0%")
+    with pytest.raises(ReportError):
+        reports.power(text, "typical")
+
+
+def test_power_repeated_row_fails():
+    text = case("power_typical.log").replace(
+        "power: end", "Total                4.0924e-06 1.0715e-06 1.7736e-07 5.3413e-06 100.0%\npower: end")
+    with pytest.raises(ReportError):
+        reports.power(text, "typical")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "power: begin\npower: end\n",
+    case("power_typical.log").replace("power: end\n", ""),
+    case("power_typical.log") + case("power_typical.log").split("Unannotated pins:\n", 1)[1],
+    case("power_typical.log").split("power: begin", 1)[0],
+])
+def test_power_missing_report_fails(text):
+    with pytest.raises(ReportError):
+        reports.power(text, "typical")
+
+
+# Activity annotation
+
+def test_activity_annotation_known_answer():
+    assert reports.activity_annotation(case("power_typical.log"), "typical") == 2530
+
+
+@pytest.mark.parametrize("change", [
+    ("unannotated     0", "unannotated     3"),
+    ("vcd          2530", "vcd          2529"),
+    ("vcd          2530\n", ""),
+    ("unannotated     0\n", ""),
+    ("Annotated 2530 pin activities.", "Annotated 0 pin activities."),
+    ("Annotated 2530 pin activities.\n", ""),
+    ("Unannotated pins:", "[WARNING STA-1452] clock clk vcd period 6.25 differs from SDC clock period 3.12\n"
+                          "Unannotated pins:"),
+])
+def test_activity_annotation_bad_log_fails(change):
+    text = case("power_typical.log").replace(*change)
+    assert text != case("power_typical.log")
+    with pytest.raises(ReportError):
+        reports.activity_annotation(text, "typical")
+
+
+def test_activity_annotation_wrong_scope_fails():
+    text = ("Annotated 0 pin activities.\nunannotated    12\nUnannotated pins:\n clk\n d\n")
+    with pytest.raises(ReportError):
+        reports.activity_annotation(text, "typical")
+
+
+# VCD span
+
+VCD = """\
+$timescale
+\t{scale}
+$end
+$scope module tb $end
+$var wire 1 ! clk $end
+$upscope $end
+$enddefinitions $end
+#{first}
+$dumpvars
+0!
+$end
+#{middle}
+1!
+#{last}
+"""
+
+
+@pytest.mark.parametrize("scale, seconds", [("1ps", 4e-4), ("1ns", 4e-1), ("10ps", 4e-3), ("1 fs", 4e-7)])
+def test_vcd_span_known_answer(scale, seconds):
+    text = VCD.format(scale=scale, first=69531250, middle=70312500, last=469531250)
+    assert reports.vcd_span(text) == pytest.approx(seconds, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    VCD.format(scale="1ps", first=10, middle=20, last=30).replace("$timescale\n\t1ps\n$end\n", ""),
+    VCD.format(scale="1xs", first=10, middle=20, last=30),
+    VCD.format(scale="1ps", first=10, middle=20, last=30).replace("$enddefinitions $end\n", ""),
+    VCD.format(scale="1ps", first=10, middle=30, last=20),
+    VCD.format(scale="1ps", first=10, middle=20, last="3x"),
+    VCD.format(scale="1ps", first=10, middle=20, last=30).replace("#20\n", "").replace("#30\n", ""),
+    "",
+])
+def test_vcd_span_garbled_fails(text):
+    with pytest.raises(ReportError):
+        reports.vcd_span(text)
