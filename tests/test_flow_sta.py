@@ -145,3 +145,87 @@ def test_unconstrained_output_fails(design):
     assert figure(text, "setup_clean") == 0
     with pytest.raises(reports.ReportError):
         reports.corner_timing(text, "fast")
+
+
+# Power script on the pair, with 1 pF on the net between the flops
+
+POWER_PARASITICS = PARASITICS.replace("*D_NET middle 0.001", "*D_NET middle 1.0").replace(
+    "*CAP\n1 middle 0.001\n", "*CAP\n1 second:D 1.0\n*RES\n1 first:Q second:D 1.0\n")
+
+# Each net's pins share one code, port names first, then the pins of each flop
+NETS = {"clk": "!", "d": '"', "rst_n": "#", "q": "$"}
+PINS = {"first": {"CLK": "!", "D": '"', "RESET_B": "#", "Q": "%"},
+        "second": {"CLK": "!", "D": "%", "RESET_B": "#", "Q": "$"}}
+
+
+def activity(clock_half_ns, middle_toggles):
+    """VCD of 100 ns with the clock and the middle net toggling as given."""
+    lines = ["$timescale 1ns $end", "$scope module tb $end", "$scope module dut $end"]
+    lines += [f"$var wire 1 {code} {name} $end" for name, code in NETS.items()]
+    for instance, pins in PINS.items():
+        lines.append(f"$scope module {instance} $end")
+        lines += [f"$var wire 1 {code} {pin} $end" for pin, code in pins.items()]
+        lines.append("$upscope $end")
+    lines += ["$upscope $end", "$upscope $end", "$enddefinitions $end",
+              "#0", "$dumpvars", "0!", '0"', "1#", "0$", "0%", "$end"]
+    clock = data = middle = 0
+    for time in range(1, 101):
+        changes = []
+        if time % clock_half_ns == 0 and time < 100:
+            clock ^= 1
+            changes.append(f"{clock}!")
+        if time % 10 == 2 and time // 10 < middle_toggles:
+            data ^= 1
+            changes.append(f'{data}"')
+        if time % 10 == 6 and time // 10 < middle_toggles:
+            middle ^= 1
+            changes.append(f"{middle}%")
+        if changes or time == 100:
+            lines.append(f"#{time}")
+            lines += changes
+    return "\n".join(lines) + "\n"
+
+
+def power(design, name, vcd, scope="tb/dut"):
+    (design / f"{name}.vcd").write_text(vcd)
+    (design / "power.spef").write_text(POWER_PARASITICS)
+    (design / "power.sdc").write_text(CLOCK)
+    log = design / f"{name}.log"
+    environment = dict(os.environ, BOTAQ_LIBERTY=str(PLATFORM / "lib" / "sg13g2_stdcell_fast_1p32V_m40C.lib"),
+                       BOTAQ_ODB=str(design / "pair.odb"), BOTAQ_SPEF=str(design / "power.spef"),
+                       BOTAQ_SDC=str(design / "power.sdc"), BOTAQ_VCD=str(design / f"{name}.vcd"),
+                       BOTAQ_SCOPE=scope)
+    result = openroad(ROOT / "flow" / "power.tcl", log, environment)
+    assert result.returncode == 0, log.read_text()
+    text = log.read_text()
+    print(text)
+    return text
+
+
+def test_power_switching_of_loaded_net(design):
+    # Eight toggles of 1 pF in 100 ns at 1.32 V give 0.5 C V^2 f = 69.7 uW
+    text = power(design, "toggles", activity(5, 8))
+    assert reports.activity_annotation(text, "fast") == 12
+    figures = reports.power(text, "fast")
+    assert figures["switching"] == pytest.approx(0.5 * 1.0e-12 * 1.32 ** 2 * 8e7 * 1e6, rel=0.01)
+    assert figures["total"] > figures["switching"]
+
+
+def test_power_follows_toggle_count(design):
+    # Half the toggles give half the switching power
+    fewer = reports.power(power(design, "fewer", activity(5, 4)), "fast")
+    more = reports.power(power(design, "more", activity(5, 8)), "fast")
+    assert more["switching"] == pytest.approx(2 * fewer["switching"], rel=0.01)
+
+
+def test_power_wrong_scope_fails(design):
+    text = power(design, "scope", activity(5, 8), scope="tb/elsewhere")
+    with pytest.raises(reports.ReportError):
+        reports.activity_annotation(text, "fast")
+
+
+def test_power_clock_at_other_period_fails(design):
+    # A 20 ns clock in the VCD against the 10 ns of the constraints
+    text = power(design, "slow_clock", activity(10, 8))
+    with pytest.raises(reports.ReportError):
+        reports.activity_annotation(text, "fast")
