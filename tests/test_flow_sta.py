@@ -45,7 +45,9 @@ PARASITICS = """\
 *I first:Q O
 *I second:D I
 *CAP
-1 middle 0.001
+1 second:D 0.001
+*RES
+1 first:Q second:D 1.0
 *END
 """
 
@@ -150,7 +152,7 @@ def test_unconstrained_output_fails(design):
 # Power script on the pair, with 1 pF on the net between the flops
 
 POWER_PARASITICS = PARASITICS.replace("*D_NET middle 0.001", "*D_NET middle 1.0").replace(
-    "*CAP\n1 middle 0.001\n", "*CAP\n1 second:D 1.0\n*RES\n1 first:Q second:D 1.0\n")
+    "*CAP\n1 second:D 0.001\n", "*CAP\n1 second:D 1.0\n")
 
 # Each net's pins share one code, port names first, then the pins of each flop
 NETS = {"clk": "!", "d": '"', "rst_n": "#", "q": "$"}
