@@ -20,7 +20,8 @@ SMP rise, one conversion and one plate reset, and the boost capacitor's
 recharge after SMP falls.
 
 A conversion that follows another one, with its top plates and boost
-capacitor coming from a frame instead of from reset, is no longer simulated
-whole. The sample bench and the model's sampler deck sample frame after frame
+capacitor coming from a frame instead of from reset, is simulated whole only
+by the frames bench, which converts six frames back to back in one run and
+compares equal inputs after different histories. The sample bench and the model's sampler deck sample frame after frame
 with 10.5 cycles of hold, and the sequencer testbench and the model convert
 frame after frame.
