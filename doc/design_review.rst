@@ -6,8 +6,10 @@ specification, the locked limits and the plan. Each finding below was worked
 as a concrete failing case, and the plan was changed before the first circuit.
 A second reading of the plan added case S1. The review of the first landing
 (cases R9 to R14) read the landed netlists and waveforms and worked each case
-with short decks at one corner. The last column names the test or run that now
-covers the case, or says that it is not built yet.
+with short decks at one corner. The review of the corners, the drawn front end,
+the model and the flow (cases R15 to R19) ran the landed sign-off from a clean
+clone and short decks on copies. The last column names the test or run that
+now covers the case, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +153,59 @@ covers the case, or says that it is not built yet.
      - Minor
      - The convert bench prints the largest move at D1 and D0 from D9.
      - Own row ``cm_step`` (33.75 mV, every corner) of the ``convert`` bench
+   * - R15
+     - The sign-off judges three corners only (typical, slow at 1.08 V and
+       0 C, fast at 1.32 V and 70 C), so a weakness of slow transistors when
+       hot, of fast ones at low supply, or of the skewed corners stays unseen.
+     - Serious
+     - ``make crossings`` runs every bench of the sign-off without mismatch at
+       the eight crossings of the ranges through ``signoff sim``, from
+       ``crossings/crossings.toml`` outside ``signoff/``, and
+       ``doc/crossings.py`` writes the table. A block that fails there is
+       mended, and the case becomes a row or a line in ``signoff/pending``.
+     - ``make crossings`` and its table ``doc/crossings.md``; own row
+       ``comparator_offset_corners`` (offset sigma at the slow and fast
+       corners)
+   * - R16
+     - At the fast corner the converter drew 0.50 to 0.56 uW converting and
+       0.42 uW idle, mostly the subthreshold current of the 1 um long NMOS in
+       the drivers' select gates (threshold near 0.10 V there) and of the REF
+       and VCM switch PMOS. The typical-only power row hid it.
+     - Serious
+     - A minimum-length NMOS on the same input is stacked under every long
+       NMOS that is off in reset, and the REF and VCM switch PMOS are 0.18 um
+       long, the REF one 1.3 times wider. The convert bench prints the idle
+       power per supply from the reset part of each run.
+     - Own row ``power_fast`` (``convert.power_uw``, at most 0.35 uW at the
+       fast corner); ``convert.idle_power_uw``; rows ``steps``,
+       ``shoot_through`` and ``dac_settle`` at every corner
+   * - R17
+     - The comparator's noise estimate integrated the ``.noise`` density over
+       half the decision time, which matched the first stage's real
+       integration time on the landed circuit by coincidence only.
+     - Moderate
+     - The comparator bench measures the hand-over, the time from the clock
+       edge to the moment the latch's differential output overtakes the first
+       stage's, and the model's noise integrates the density over it.
+     - ``comparator.handover_ns``; ``model.comp_noise_mv`` in row ``sndr``;
+       tests of ``benches/handover.py``
+   * - R18
+     - The bootstrap's stress rule was the supply, which its switch exceeded
+       by 42 mV at the fast corner for a few nanoseconds, instead of the kit's
+       stated 1.5 V for sg13_lv.
+     - Minor
+     - The sample bench's largest drain-source, gate-source and gate-drain
+       voltage over every device of both bootstraps is held at the kit's
+       1.5 V.
+     - Own rows ``bootstrap_vds``, ``bootstrap_vgs`` and ``bootstrap_vgd`` of
+       bench ``sample``, every corner
+   * - R19
+     - Every whole-circuit run converted one sample after reset, so a residue
+       or state carried from one frame into the next, or an input beyond full
+       scale, was never run on transistors.
+     - Moderate
+     - A frames bench converts six frames back to back in one run (-0.95,
+       +0.95, +0.95, -0.95, +1.05 and -1.05 FS) and compares equal inputs
+       after different histories.
+     - Own rows ``frames_history`` (at most 1 LSB) and ``frames_over_range``
+       (codes 1023 and 0) of bench ``frames``, every corner
