@@ -37,34 +37,47 @@ def read_wave(path):
     return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(COLUMNS)}
 
 
-def first_crossing(time, values, level, start):
-    """First time after start at which values rise through level, interpolated."""
+def rising_crossings(time, values, level, start, stop=np.inf):
+    """Times between start and stop at which values rise through level, interpolated."""
     above = values >= level
+    crossings = []
     for index in range(1, len(time)):
-        if time[index] > start and above[index] and not above[index - 1]:
+        if start < time[index] <= stop and above[index] and not above[index - 1]:
             if not np.isfinite(values[index - 1]):
-                return float(time[index])
+                crossings.append(float(time[index]))
+                continue
             share = (level - values[index - 1]) / (values[index] - values[index - 1])
-            return float(time[index - 1] + share * (time[index] - time[index - 1]))
-    return None
+            crossings.append(float(time[index - 1] + share * (time[index] - time[index - 1])))
+    return crossings
+
+
+def first_crossing(time, values, level, start):
+    """First time after start at which values rise through level, or None."""
+    crossings = rising_crossings(time, values, level, start)
+    return crossings[0] if crossings else None
 
 
 def handover_time(time, wave, vdd, start=SEARCH_FROM):
     """Time from the clock's rising mid-point to the latch's hand-over.
 
     The latch takes over once its differential output exceeds the first stage's
-    differential output, and the first stage integrates the input until then.
+    for good, and the first stage integrates the input until then. With
+    mismatch the first stage's output can pass through zero early, so the last
+    such crossing before the latch has regenerated to half the supply counts.
     """
     edge = first_crossing(time, wave["clk"], vdd / 2, start)
     if edge is None:
         raise HandoverError(f"the clock does not rise after {start * 1e6:g} us")
     first = np.abs(wave["xdut.dip"] - wave["xdut.din"])
     latch = np.abs(wave["xdut.lp"] - wave["xdut.ln"])
+    decided = first_crossing(time, latch, vdd / 2, edge)
+    if decided is None:
+        raise HandoverError("the latch does not regenerate after the clock edge")
     lead = np.where(latch > FLOOR, latch - first, -np.inf)
-    taken = first_crossing(time, lead, 0.0, edge)
-    if taken is None:
+    taken = rising_crossings(time, lead, 0.0, edge, decided)
+    if not taken:
         raise HandoverError("the latch never takes over from the first stage after the clock edge")
-    return taken - edge
+    return taken[-1] - edge
 
 
 def shortest_handover(folder, vdd):

@@ -72,3 +72,24 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("time v(clk) v(xdut.dip) v(xdut.din) v(xdut.lp) v(xdut.ln)\n0 1 2 x 4 5\n1 1 2 3 4 5\n")
     with pytest.raises(handover.HandoverError):
         handover.read_wave(path)
+
+
+def test_early_zero_of_the_first_stage_is_skipped():
+    time, columns = wave(taken=20e-9)
+    after = np.clip(time - EDGE, 0.0, None)
+    # First stage that starts against the input and passes through zero at 5 ns
+    first = 10e-3 * (after - 5e-9) / 15e-9
+    latch = np.where(after > 0, 2e-3 + 10e-3 * np.exp((after - 20e-9) / 2e-9), 0.0)
+    columns.update({"xdut.dip": 0.3 + first / 2, "xdut.din": 0.3 - first / 2,
+                    "xdut.lp": 1.1 - latch / 2, "xdut.ln": 1.1 + latch / 2})
+    # The latch's 2 mV lead over the first stage near its zero at 5 ns is no hand-over
+    assert handover.handover_time(time, columns, VDD) == pytest.approx(19.46e-9, abs=0.2e-9)
+
+
+def test_latch_that_never_regenerates_fails():
+    time, columns = wave()
+    after = np.clip(time - EDGE, 0.0, None)
+    columns["xdut.lp"] = 1.1 - np.minimum(after * 1e6, 0.2)
+    columns["xdut.ln"] = np.full_like(time, 1.1)
+    with pytest.raises(handover.HandoverError):
+        handover.handover_time(time, columns, VDD)
