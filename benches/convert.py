@@ -6,6 +6,8 @@ import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import measure  # noqa: E402
@@ -26,6 +28,9 @@ STOP = FIRST_START + FRAME + 0.5e-6
 # Power window: one frame holding exactly one SMP rise, one conversion and one plate reset
 POWER_FROM = FIRST_START - 1.2e-6
 POWER_TO = POWER_FROM + FRAME
+# Idle window inside the reset, clear of the start-up
+IDLE_FROM = 5 * PERIOD
+IDLE_TO = 15 * PERIOD
 # Comparator common mode just before the D9, D1 and D0 comparisons
 BEFORE_EDGE = 10e-9
 D9_AT = FIRST_START + 6 * PERIOD - BEFORE_EDGE
@@ -71,15 +76,14 @@ def convert(index, fraction, base, vdd):
     codes = measure.read_table(folder / "codes.txt", 11)
     code = code_at(codes, STOP - 0.2e-6, vdd)
 
-    power = measure.read_table(folder / "power.txt", 9)
-    window = (power[:, 0] >= POWER_FROM) & (power[:, 0] <= POWER_TO)
-    watts = sum(measure.delivered_power(power[window, 0], power[window, 2 * n + 1], power[window, 2 * n + 2])
-                for n in range(len(SOURCES)))
+    power = measure.read_table(folder / "power.txt", 1 + 2 * len(SOURCES))
+    watts = sum(measure.window_powers(power, POWER_FROM, POWER_TO))
+    idle = measure.window_powers(power, IDLE_FROM, IDLE_TO)
 
     plates = measure.read_table(folder / "plates.txt", 3)
     frame = (plates[:, 0] >= FIRST_START - PERIOD / 2) & (plates[:, 0] <= STOP)
     cm_move = measure.common_mode_move(plates[:, 0], plates[:, 1], plates[:, 2], D9_AT, LAST_TWO_AT)
-    return code, watts, float(plates[frame, 1:].min()), float(plates[frame, 1:].max()), cm_move
+    return code, watts, float(plates[frame, 1:].min()), float(plates[frame, 1:].max()), cm_move, idle
 
 
 def main():
@@ -97,10 +101,19 @@ def main():
         results = [job.result() for job in jobs]
         model = model_job.result() if model_job else None
 
-    for fraction, (code, watts, low, high, cm_move) in zip(inputs, results):
+    for fraction, (code, watts, low, high, cm_move, idle) in zip(inputs, results):
         print(f"convert: input {fraction:+.4f} FS gives {code}, "
               f"{watts * 1e6:.4f} uW, plates {low:.3f} V to {high:.3f} V, "
               f"common mode {cm_move * 1e3:+.2f} mV at D1 and D0", flush=True)
+        shares = ", ".join(f"{source.upper()} {share * 1e9:.1f} nW" for source, share in zip(SOURCES, idle))
+        print(f"convert: input {fraction:+.4f} FS idles in reset at {sum(idle) * 1e6:.4f} uW ({shares})", flush=True)
+
+    # Idle power in reset, the mean over the inputs
+    idle_mean = np.mean([result[5] for result in results], axis=0)
+    print(f"convert: idle power is the mean over {len(inputs)} inputs, from cycle 5 to cycle 15 of the reset")
+    print(f"idle_power_uw = {idle_mean.sum() * 1e6:.5f}")
+    for source, watts in zip(SOURCES, idle_mean):
+        print(f"idle_{source}_nw = {watts * 1e9:.3f}")
     if single:
         print("convert: a single input runs no model")
         print(f"code = {results[0][0]}")

@@ -69,6 +69,25 @@ def delivered_power(time, voltage, current):
     return max(energy, 0.0) / float(time[-1] - time[0])
 
 
+def window_powers(table, start, stop):
+    """Power that each source of a wrdata table delivers between two moments, in W.
+
+    The table holds time and then a voltage and a current column for each
+    source. The window must lie inside the record.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] < 3 or table.shape[1] % 2 != 1:
+        raise ValueError("expected time and a voltage and current pair for each source")
+    if not start < stop:
+        raise ValueError(f"the window {start:.6g} s to {stop:.6g} s is empty")
+    time = table[:, 0]
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"{start:.6g} s to {stop:.6g} s lies outside the record, {time[0]:.6g} s to {time[-1]:.6g} s")
+    inside = (time >= start) & (time <= stop)
+    return [delivered_power(time[inside], table[inside, column], table[inside, column + 1])
+            for column in range(1, table.shape[1], 2)]
+
+
 def droop(start, end):
     """Worst change of a held value: the entry of largest magnitude, sign kept."""
     start = _vector(start, "start")

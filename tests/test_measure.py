@@ -82,6 +82,29 @@ def test_delivered_power_bad_time(time):
         measure.delivered_power(time, [1] * len(time), [1] * len(time))
 
 
+def test_window_powers_known_answer_per_source():
+    # 1.2 V delivering 2 uA, then 5 uA from 1 us; 0.6 V absorbing 1 uA throughout
+    time = np.linspace(0, 2e-6, 201)
+    first = np.where(time < 1e-6, -2e-6, -5e-6)
+    table = np.column_stack([time, np.full(201, 1.2), first, np.full(201, 0.6), np.full(201, 1e-6)])
+    early, absorbing = measure.window_powers(table, 0.2e-6, 0.8e-6)
+    assert early == pytest.approx(2.4e-6)
+    assert absorbing == 0.0
+    late, _ = measure.window_powers(table, 1.2e-6, 1.9e-6)
+    assert late == pytest.approx(6.0e-6)
+    both = measure.window_powers(table[:, [0, 3, 4, 1, 2]], 1.2e-6, 1.9e-6)
+    assert both == pytest.approx([0.0, 6.0e-6])
+
+
+@pytest.mark.parametrize("start, stop, columns", [(0.5e-6, 3e-6, 5), (-1e-6, 1e-6, 5), (1e-6, 0.5e-6, 5),
+                                                  (0.2e-6, 0.8e-6, 4), (0.2e-6, 0.8e-6, 1)])
+def test_window_powers_bad_window_or_table(start, stop, columns):
+    time = np.linspace(0, 2e-6, 21)
+    table = np.column_stack([time] + [np.ones(21)] * (columns - 1))
+    with pytest.raises(ValueError):
+        measure.window_powers(table, start, stop)
+
+
 def test_droop_keeps_sign_and_picks_largest_either_order():
     assert measure.droop([0.5, -0.5], [0.499, -0.497]) == pytest.approx(0.003)
     assert measure.droop([-0.5, 0.5], [-0.497, 0.499]) == pytest.approx(0.003)
