@@ -4,11 +4,16 @@
 * Every gate that drives a switch turns it off through short devices and on through a
 * 1 um long one, so a switch turns on several times slower than it turns off at every corner.
 * 0.3u/0.13u moves up to 4 um of switch gate (about 10 fF) by a threshold in tens of ps.
+* Each long NMOS has a 0.15u/0.13u device on the same input under it. At the fast corner
+* the kit's 0.15u/1u lv NMOS leaks 3.7 nA when off, against 0.29 nA at 0.13u and 0.12 nA
+* for the pair, and most of these gates rest with it off. The short device adds about an
+* eighth to the slow edge. The long lv PMOS leaks less than a short one and stands alone.
 
 * PMOS switch gate: rises fast, falls slowly
 .subckt bpdrv_inv_pgate A Y VDD VSS
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMN Y A FOOT VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMNF FOOT A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends bpdrv_inv_pgate
 
 * NMOS switch gate: falls fast, rises slowly
@@ -24,7 +29,8 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd
 .subckt bpdrv_nand2_pgate A B Y VDD VSS
 XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMNA Y A MID VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMNA Y A FOOT VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMNF FOOT A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends bpdrv_nand2_pgate
 
@@ -88,8 +94,10 @@ XOA SELCM SELREF GAQ VDD VSS bpdrv_nor2_ngate
 .ends bpdrv_decode_l0
 
 * Switch to VREF, PMOS: full VGS at every corner, so sized for charge only
+* 0.18u: the switch is off on every M plate in reset, and there it leaks a third of a
+* 0.13u device's current at the fast corner. 1.3 times the 0.13u width keeps the slow drive.
 .subckt bpdrv_sw_ref GATE BP VREF VDD w=0.15u
-XMP BP GATE VREF VDD sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
+XMP BP GATE VREF VDD sg13_lv_pmos w={w} l=0.18u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
 .ends bpdrv_sw_ref
 
 * Switch to a low level (VSS or VAQ), NMOS
@@ -100,40 +108,42 @@ XMN BP GATE LOW VSS sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6
 * Transmission gate to VCM
 * Each device sees only VDD/2 of overdrive, near threshold at the slow corner,
 * so both halves are as wide as the group's weight needs for settling.
+* PMOS at 0.18u: from an L plate at VREF in reset it leaks 1.8 nA a 4 um against 4.7 nA
+* at 0.13u at the fast corner, and it drives no less at the slow corner.
 .subckt bpdrv_sw_cm GATEN GATEP BP VCM VDD VSS w=0.15u
 XMN BP GATEN VCM VSS sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
-XMP BP GATEP VCM VDD sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
+XMP BP GATEP VCM VDD sg13_lv_pmos w={w} l=0.18u ng=1 as={w*0.29e-6} ad={w*0.29e-6} ps={2*w+0.58e-6} pd={2*w+0.58e-6}
 .ends bpdrv_sw_cm
 
 * REF, CM and GND drivers, widths scaled with the weight
-* Per unit capacitor: 1/16 um of REF PMOS, 1/8 um of each VCM transmission-gate half and
+* Per unit capacitor: 1/12 um of REF PMOS, 1/8 um of each VCM transmission-gate half and
 * 1/32 um of GND NMOS, rounded to the 0.15u minimum. The REF and GND switches see the
 * full supply as overdrive; the VCM gate sees half of it, so it is twice as wide. The D9
 * step then settles to about 0.06 LSB at the next comparison at the slow corner (settle bench).
 .subckt bpdrv_rcg_w32 SELREF SELCM SELGND BP VREF VCM VDD VSS
 XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
-XR GREF BP VREF VDD bpdrv_sw_ref w=2u
+XR GREF BP VREF VDD bpdrv_sw_ref w=2.6u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=4u
 XG GGND BP VSS VSS bpdrv_sw_low w=1u
 .ends bpdrv_rcg_w32
 
 .subckt bpdrv_rcg_w16 SELREF SELCM SELGND BP VREF VCM VDD VSS
 XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
-XR GREF BP VREF VDD bpdrv_sw_ref w=1u
+XR GREF BP VREF VDD bpdrv_sw_ref w=1.3u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=2u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.5u
 .ends bpdrv_rcg_w16
 
 .subckt bpdrv_rcg_w8 SELREF SELCM SELGND BP VREF VCM VDD VSS
 XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
-XR GREF BP VREF VDD bpdrv_sw_ref w=0.5u
+XR GREF BP VREF VDD bpdrv_sw_ref w=0.65u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=1u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.3u
 .ends bpdrv_rcg_w8
 
 .subckt bpdrv_rcg_w4 SELREF SELCM SELGND BP VREF VCM VDD VSS
 XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
-XR GREF BP VREF VDD bpdrv_sw_ref w=0.3u
+XR GREF BP VREF VDD bpdrv_sw_ref w=0.4u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.5u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 .ends bpdrv_rcg_w4

@@ -49,7 +49,10 @@ XMR2 DIN CKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 
 * Second stage
 * Tail of about 1 uA, so the latch fires only once DIP, DIN near VDD minus a threshold
-XMT2 TL CK VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The short device under it cuts the tail's off-leakage in reset from 2.0 to about 0.1 nA
+* at the fast corner, where the kit's long lv NMOS leaks more than a short one.
+XMT2 TL CK TF VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMT3 TF CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Latch pair at 1 um2: its offset divided by the first-stage gain is about 0.5 mV
 XML1 LP LN TL VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML2 LN LP TL VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
