@@ -20,7 +20,9 @@ XMDBN SLOWB SLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XMDBP SLOWB SLOW VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * sized to pull the gate node down through MGD within 1 ns
 XMI2N EN SLOWB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2P EN SLOWB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.18u: EN is low in reset and hold, where a 2u/0.13u pull-up leaks 4.5 nA at the fast
+* corner and this one 1.5 nA, with the same drive at the slow corner
+XMI2P EN SLOWB VDD VDD sg13_lv_pmos w=2.6u l=0.18u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * Delay the middle-node pull-up on both edges
 * MIDB must rise after the gate is up and fall after it is down, or the pull-up

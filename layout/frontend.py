@@ -14,7 +14,7 @@ BOOTSTRAP_MOS = [
     ("MDBN", "nmos", 0.3, 0.13, "SLOWB", "SLOW", "VSS", "VSS"),
     ("MDBP", "pmos", 0.6, 0.13, "SLOWB", "SLOW", "VDD", "VDD"),
     ("MI2N", "nmos", 1.0, 0.13, "EN", "SLOWB", "VSS", "VSS"),
-    ("MI2P", "pmos", 2.0, 0.13, "EN", "SLOWB", "VDD", "VDD"),
+    ("MI2P", "pmos", 2.6, 0.18, "EN", "SLOWB", "VDD", "VDD"),
     ("MI3N", "nmos", 0.15, 1.0, "SMPL", "EN", "SMPLF", "VSS"),
     ("MI3F", "nmos", 0.15, 0.13, "SMPLF", "EN", "VSS", "VSS"),
     ("MI3P", "pmos", 0.15, 1.0, "SMPL", "EN", "VDD", "VDD"),
