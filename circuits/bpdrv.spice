@@ -23,24 +23,29 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd
 .ends bpdrv_inv_ngate
 
 * PMOS switch gate, low only while A and B are both high
-* The 0.6u pull-up on A holds Y high until A is near VDD, so a rising A turns the NMOS
-* switches off (bpdrv_nor2_ngate) well before this switch starts to turn on. The long
-* device on A alone sets the slow fall, so the one in series on B stays short.
-.subckt bpdrv_nand2_pgate A B Y VDD VSS
-XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* The pull-up on A, twice as wide, holds Y high until A is near VDD, so a rising A turns
+* the NMOS switches off (bpdrv_nor2_ngate) well before this switch starts to turn on. The
+* long device on A alone sets the slow fall, so the one in series on B stays short.
+* Both pull-ups are off on every L plate in reset. The drivers of 8 units and fewer, with
+* at most 0.65 um of REF switch, take wf = 0.15u, which halves that leakage at the fast
+* corner. The inverters and the NOR pull-downs stay at 0.3u: narrower, they let GND turn
+* on within 50 ps of CM turning off at the slow corner.
+.subckt bpdrv_nand2_pgate A B Y VDD VSS wf=0.3u
+XMPA Y A VDD VDD sg13_lv_pmos w={2*wf} l=0.13u ng=1 as={2*wf*0.29e-6} ad={2*wf*0.29e-6} ps={2*2*wf+0.58e-6} pd={2*2*wf+0.58e-6}
+XMPB Y B VDD VDD sg13_lv_pmos w={wf} l=0.13u ng=1 as={wf*0.29e-6} ad={wf*0.29e-6} ps={2*wf+0.58e-6} pd={2*wf+0.58e-6}
 XMNA Y A FOOT VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNF FOOT A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends bpdrv_nand2_pgate
 
 * NMOS switch gate, high only while A and B are both low
-* The long device on A alone sets the slow rise, so the one in series on B stays short.
+* The long device on A alone sets the slow rise, so the one in series on B stays short and
+* at the minimum width.
 .subckt bpdrv_nor2_ngate A B Y VDD VSS
 XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMPA Y A MID VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMPB MID B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPB MID B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends bpdrv_nor2_ngate
 
 * NMOS switch gate, high only while A, B and C are all low
@@ -50,8 +55,8 @@ XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMPA Y A UPPER VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMPB UPPER B LOWER VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPC LOWER C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPB UPPER B LOWER VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPC LOWER C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends bpdrv_nor3_ngate
 
 * Enable inside the M0 decode, driving gate inputs only, so 0.15u NMOS and 0.3u PMOS do
@@ -69,27 +74,27 @@ XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.
 * or Vaq on L0) is on whenever no higher select is high, so its own select input is not
 * used and costs no gates. SELREF and SELCM pull its gate low directly. The decode has no
 * loop, so any select state, known or not, gives one gate pattern.
-.subckt bpdrv_decode_rcg SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS
+.subckt bpdrv_decode_rcg SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS wf=0.3u
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
-XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
+XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XOG SELCM SELREF GGND VDD VSS bpdrv_nor2_ngate
 .ends bpdrv_decode_rcg
 
 * M0 has both Vaq and GND, so Vaq takes its select, enabled by GCMP like REF
-.subckt bpdrv_decode_m0 SELREF SELCM SELAQ SELGND GREF GCMN GCMP GAQ GGND VDD VSS
+.subckt bpdrv_decode_m0 SELREF SELCM SELAQ SELGND GREF GCMN GCMP GAQ GGND VDD VSS wf=0.3u
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
-XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
+XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XNA SELAQ GCMP AQB VDD VSS bpdrv_nand2
 XOA AQB SELREF GAQ VDD VSS bpdrv_nor2_ngate
 XOG SELCM SELREF SELAQ GGND VDD VSS bpdrv_nor3_ngate
 .ends bpdrv_decode_m0
 
-.subckt bpdrv_decode_l0 SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS
+.subckt bpdrv_decode_l0 SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS wf=0.3u
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
-XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate
+XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XOA SELCM SELREF GAQ VDD VSS bpdrv_nor2_ngate
 .ends bpdrv_decode_l0
 
@@ -135,14 +140,14 @@ XG GGND BP VSS VSS bpdrv_sw_low w=0.5u
 .ends bpdrv_rcg_w16
 
 .subckt bpdrv_rcg_w8 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.65u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=1u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.3u
 .ends bpdrv_rcg_w8
 
 .subckt bpdrv_rcg_w4 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.4u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.5u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
@@ -150,14 +155,14 @@ XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 
 * Two units and one unit: minimum devices already settle in nanoseconds
 .subckt bpdrv_rcg_w2 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.3u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 .ends bpdrv_rcg_w2
 
 .subckt bpdrv_rcg_w1 SELREF SELCM SELGND BP VREF VCM VDD VSS
-XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
+XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
@@ -165,7 +170,7 @@ XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 
 * Dummy M0: REF, CM, AQ and GND
 .subckt bpdrv_m0 SELREF SELCM SELAQ SELGND BP VREF VCM VAQ VDD VSS
-XD SELREF SELCM SELAQ SELGND GREF GCMN GCMP GAQ GGND VDD VSS bpdrv_decode_m0
+XD SELREF SELCM SELAQ SELGND GREF GCMN GCMP GAQ GGND VDD VSS bpdrv_decode_m0 wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
 XA GAQ BP VAQ VSS bpdrv_sw_low w=0.15u
@@ -174,7 +179,7 @@ XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
 
 * Dummy L0: REF, CM and AQ
 .subckt bpdrv_l0 SELREF SELCM SELAQ BP VREF VCM VAQ VDD VSS
-XD SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS bpdrv_decode_l0
+XD SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS bpdrv_decode_l0 wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
 XA GAQ BP VAQ VSS bpdrv_sw_low w=0.15u
