@@ -111,9 +111,9 @@ XDNL0 selhi sello sello bnl0 vref vcm vaq vdd 0 bpdrv_l0
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
-+ v(xfe.xswp.smpb) v(xfe.xswp.slow) v(xfe.xswp.slowb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.midb) v(xfe.xswp.bb)
++ v(xfe.xswp.smpb) v(xfe.xswp.slow) v(xfe.xswp.slowb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.smplf) v(xfe.xswp.midb) v(xfe.xswp.bb)
 + v(xfe.xswp.bt) v(xfe.xswp.gate) v(xfe.xswp.yb) v(xfe.xswp.mid)
-+ v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb)
++ v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.smplf) v(xfe.xswn.midb) v(xfe.xswn.bb)
 + v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
 * The 200 ns step ceiling stays, because 500 ns (1 uV from it on every held level)
 * stopped the bootstrap fault's fast-corner run on a time-step failure. benches/sample.py
@@ -140,9 +140,9 @@ end
 
 * Write every bootstrap node for the device voltages
 wrdata nodes.txt v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
-+ v(xfe.xswp.smpb) v(xfe.xswp.slow) v(xfe.xswp.slowb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.midb) v(xfe.xswp.bb)
++ v(xfe.xswp.smpb) v(xfe.xswp.slow) v(xfe.xswp.slowb) v(xfe.xswp.en) v(xfe.xswp.smpl) v(xfe.xswp.smplf) v(xfe.xswp.midb) v(xfe.xswp.bb)
 + v(xfe.xswp.bt) v(xfe.xswp.gate) v(xfe.xswp.yb) v(xfe.xswp.mid)
-+ v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.midb) v(xfe.xswn.bb)
++ v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.smplf) v(xfe.xswn.midb) v(xfe.xswn.bb)
 + v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
 .endc
 .end
