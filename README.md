@@ -186,7 +186,7 @@ top-level instance still lists the 99 output nodes as one vector.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts once after a reset of 17 cycles, and every row judges that first conversion (note on the convert bench's first conversion). The comparator common mode is read just before the D9, D1 and D0 comparisons. Beside them the bench makes the model's block runs at its corner and converts the same inputs with the model, without comparator noise because the transient has none. | monotonic, line_dev_lsb, power_uw, top_min_v, top_max_v, cm_step_mv, model_dev_lsb |
+| convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts once after a reset of 17 cycles, and every row judges that first conversion (note on the convert bench's first conversion). The comparator common mode is read just before the D9, D1 and D0 comparisons. Beside them the bench makes the model's block runs at its corner and converts the same inputs with the model, without comparator noise because the transient has none. | monotonic, line_dev_lsb, power_uw, top_min_v, top_max_v, cm_step_mv, model_dev_lsb, idle_power_uw, idle_vdd_nw, idle_vref_nw, idle_vcm_nw, idle_vaq_nw |
 | model | The model's block runs at the corner (below), then the model in Verilator: 500 mismatch draws at the kit's unit sigma, a 4096-point coherent sine at 2039/4096 of the sample rate and -0.5 dBFS, and the switching energy over all 1024 codes | dnl_mid_rms_lsb, sndr_db, alpha, comp_offset_mv, comp_noise_mv, settle_residual, energy_cvref2, energy_reset_cvref2 |
 | sample | The front end with the comparator (held in reset, CLK low) and the drivers as load samples 33 levels in a far-apart order | line_dev_lsb and the largest bootstrap device voltages |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
@@ -214,7 +214,9 @@ Benches feed the references through 100 ohm, the supply through 10 ohm, the
 inputs through 200 ohm and the clock through 50 ohm, with 2 ns edges. Power
 is the average delivered by VDD, VREF, VCM and VAQ over one frame, from just
 before SMP rises to just after the plates return to reset, and a source that
-absorbs energy on average counts as zero.
+absorbs energy on average counts as zero. The idle power is the same average
+over cycles 5 to 15 of the reset that precedes each conversion, for each source
+and in total, and the convert bench prints its mean over the inputs.
 
 Planted faults live in `tests/faults/` as patches that `signoff run` applies to
 a copy of the project.
