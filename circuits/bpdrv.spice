@@ -6,8 +6,9 @@
 * 0.3u/0.13u moves up to 4 um of switch gate (about 10 fF) by a threshold in tens of ps.
 * Each long NMOS has a 0.15u/0.13u device on the same input under it. At the fast corner
 * the kit's 0.15u/1u lv NMOS leaks 3.7 nA when off, against 0.29 nA at 0.13u and 0.12 nA
-* for the pair, and most of these gates rest with it off. The short device adds about an
-* eighth to the slow edge. The long lv PMOS leaks less than a short one and stands alone.
+* for the pair, and most of these gates rest with it off. With the pair and the longer
+* switches, REF and CM turn on about 0.1 ns later at the slow corner in the 32 unit driver.
+* The long lv PMOS leaks less than a short one and stands alone.
 
 * PMOS switch gate: rises fast, falls slowly
 .subckt bpdrv_inv_pgate A Y VDD VSS
@@ -28,8 +29,8 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd
 * long device on A alone sets the slow fall, so the one in series on B stays short.
 * Both pull-ups are off on every L plate in reset. The drivers of 8 units and fewer, with
 * at most 0.65 um of REF switch, take wf = 0.15u, which halves that leakage at the fast
-* corner. The inverters and the NOR pull-downs stay at 0.3u: narrower, they let GND turn
-* on within 50 ps of CM turning off at the slow corner.
+* corner. The inverters and the NOR pull-downs stay at 0.3u, because narrower ones let GND
+* turn on less than 50 ps after CM turns off at the slow corner, or even before.
 .subckt bpdrv_nand2_pgate A B Y VDD VSS wf=0.3u
 XMPA Y A VDD VDD sg13_lv_pmos w={2*wf} l=0.13u ng=1 as={2*wf*0.29e-6} ad={2*wf*0.29e-6} ps={2*2*wf+0.58e-6} pd={2*2*wf+0.58e-6}
 XMPB Y B VDD VDD sg13_lv_pmos w={wf} l=0.13u ng=1 as={wf*0.29e-6} ad={wf*0.29e-6} ps={2*wf+0.58e-6} pd={2*wf+0.58e-6}
