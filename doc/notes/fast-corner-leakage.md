@@ -110,7 +110,9 @@ and the leakage of the short devices that the break-before-make decode needs.
 The new SMPLF node between the two NMOS of the SMPL inverter floats once EN
 falls, and the long device's gate pulls it to -0.157 V for under a nanosecond.
 The long device then sees 1.245 V from drain to source at the slow corner,
-above the 1.114 V there before but inside the 1.366 V of the fast corner.
+above the 1.114 V there before but inside the 1.366 V of the fast corner. At
+the typical corner it sees 1.292 V, where the sample bench gives a line
+deviation of 0.0130 LSB.
 
 The comparator's offset sigma moved because the new tail device takes its
 mismatch draw ahead of the devices listed after it, so each of those draws
@@ -118,5 +120,6 @@ another sample. With the new device listed last in a scratch copy, the same
 40 samples gave 1.258 mV against 1.258 mV before, so the stacked tail itself
 does not move the offset.
 
-One whole-circuit conversion at the fast corner (+0.3 FS) took 76.1 s of CPU
-time against 66.8 s before, both run at the same time.
+The extra devices cost CPU time. One whole-circuit conversion at the fast
+corner (+0.3 FS) took 76.1 s against 66.8 s before, and the sample bench at
+the fast corner 155 s against 139 s, each pair run at the same time.
