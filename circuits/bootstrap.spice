@@ -20,13 +20,18 @@ XMDBN SLOWB SLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XMDBP SLOWB SLOW VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * sized to pull the gate node down through MGD within 1 ns
 XMI2N EN SLOWB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2P EN SLOWB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.18u: EN is low in reset and hold, where a 2u/0.13u pull-up leaks 4.5 nA at the fast
+* corner and this one 1.5 nA, with the same drive at the slow corner
+XMI2P EN SLOWB VDD VDD sg13_lv_pmos w=2.6u l=0.18u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * Delay the middle-node pull-up on both edges
 * MIDB must rise after the gate is up and fall after it is down, or the pull-up
 * injects charge into the held plate. The MIM load keeps EN's edge from
 * coupling SMPL beyond the rails.
-XMI3N SMPL EN VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The short device under the long NMOS cuts its off-leakage in reset and hold, where SMPL
+* is high, from 3.7 to 0.12 nA at the fast corner. The long lv PMOS leaks less than a short one.
+XMI3N SMPL EN SMPLF VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMI3F SMPLF EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI3P SMPL EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * About 40 fF: with the 0.15u/1u inverter it sets the middle node's delay of a few ns
 XCL SMPL VSS cap_cmim w=5u l=5u
