@@ -66,15 +66,18 @@ set wr_singlescale
 set wr_vecnames
 
 * Keep every scalar in the constant plot, because a vector made after a run is lost at the next one
+let near = 5m
 let window = 50m
 let resolution = 0.05m
 let overdrive = 0.6m
-let lower = -window
-let upper = window
+let lower = -near
+let upper = near
 let vtrial = 0
 let before = 0
 let after = 0
-let trial = 0
+let phase = 0
+let widen = 0
+let nearlow = 0
 let bracketed = 1
 let last = 0
 let high = 0
@@ -87,15 +90,25 @@ let falling = 0
 let held = 1
 echo "* differential input (V), OUTP (V), OUTN (V) at the end of the evaluation" > offset_trials.txt
 
-* Try both ends of the window, then bisect
+* Try both ends of the near window, widen it on the side where the trip lies when both
+* decisions agree, then bisect. Most samples trip inside the near window, where the search
+* takes ten trials instead of the thirteen that the whole window needs.
 while upper - lower gt resolution
-  if trial = 0
+  if phase = 0
     let vtrial = lower
   else
-    if trial = 1
+    if phase = 1
       let vtrial = upper
     else
-      let vtrial = (lower + upper) / 2
+      if phase = 2
+        if widen lt 0
+          let vtrial = lower
+        else
+          let vtrial = upper
+        end
+      else
+        let vtrial = (lower + upper) / 2
+      end
     end
   end
   let after = vtrial / 2
@@ -109,19 +122,47 @@ while upper - lower gt resolution
   let half = v(vdd)[0] / 2
   let decision = high gt low
   echo "$&vtrial $&high $&low" >> offset_trials.txt
-  if trial lt 2
-    if decision ne trial
-      let bracketed = 0
-      break
-    end
+  if phase = 0
+    let nearlow = decision
+    let phase = 1
   else
-    if decision
-      let upper = vtrial
+    if phase = 1
+      if nearlow = decision
+        if decision
+          let widen = -1
+          let upper = lower
+          let lower = -window
+        else
+          let widen = 1
+          let lower = upper
+          let upper = window
+        end
+        let phase = 2
+      else
+        if decision
+          let phase = 3
+        else
+          let bracketed = 0
+          break
+        end
+      end
     else
-      let lower = vtrial
+      if phase = 2
+        if decision = (widen gt 0)
+          let phase = 3
+        else
+          let bracketed = 0
+          break
+        end
+      else
+        if decision
+          let upper = vtrial
+        else
+          let lower = vtrial
+        end
+      end
     end
   end
-  let trial = trial + 1
 end
 
 if bracketed

@@ -7,8 +7,8 @@ from pathlib import Path
 
 RECORDS = "offset_trials.txt"
 
-# Search span that every run must cover, so a shifted mean still lands inside
-SPAN = 0.04
+# Span that every search covers first; it widens to +-50 mV where the trip lies outside
+NEAR = 0.005
 # Largest bracket left by the bisection
 RESOLUTION = 0.1e-3
 
@@ -47,8 +47,8 @@ def decide(outp, outn, vdd):
 def trip_point(trials, vdd):
     """Differential input (V) where the decision turns from OUTN to OUTP."""
     decided = sorted((vin, decide(outp, outn, vdd)) for vin, outp, outn in trials)
-    if decided[0][0] > -SPAN or decided[-1][0] < SPAN:
-        raise OffsetError(f"the trials span {decided[0][0]:.4g} V to {decided[-1][0]:.4g} V, short of +-{SPAN} V")
+    if decided[0][0] > -NEAR or decided[-1][0] < NEAR:
+        raise OffsetError(f"the trials span {decided[0][0]:.4g} V to {decided[-1][0]:.4g} V, short of +-{NEAR} V")
     lows = [vin for vin, decision in decided if decision == 0]
     highs = [vin for vin, decision in decided if decision == 1]
     if not lows or not highs:

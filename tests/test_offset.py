@@ -14,14 +14,24 @@ SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "offset.py"
 VDD = 1.2
 
 
-def search(trip, window=0.05, resolution=0.05e-3, vdd=VDD):
-    """Records of a bisection on an ideal comparator that trips at trip volts."""
+def search(trip, near=0.005, window=0.05, resolution=0.05e-3, vdd=VDD):
+    """Records of the trip search on an ideal comparator that trips at trip volts.
+
+    Both ends of the near window come first, then the whole window's end on the
+    side of the trip where both agree, then the bisection.
+    """
     def trial(vin):
         high = vin > trip
         return (vin, vdd if high else 1e-7, 1e-7 if high else vdd)
 
-    records = [trial(-window), trial(window)]
-    lower, upper = -window, window
+    records = [trial(-near), trial(near)]
+    lower, upper = -near, near
+    if trip <= -near:
+        records.append(trial(-window))
+        lower, upper = -window, -near
+    elif trip >= near:
+        records.append(trial(window))
+        lower, upper = near, window
     while upper - lower > resolution:
         middle = (lower + upper) / 2
         records.append(trial(middle))
@@ -101,7 +111,12 @@ def test_swapped_outputs_fail():
 
 def test_window_short_of_span_fails():
     with pytest.raises(offset.OffsetError, match="short of"):
-        offset.trip_point(search(1e-3, window=0.03), VDD)
+        offset.trip_point(search(1e-3, near=0.003), VDD)
+
+
+def test_near_trip_takes_ten_trials():
+    assert len(search(0.4e-3)) == 10
+    assert len(search(-7.5e-3)) == 13
 
 
 def test_unfinished_search_fails():
