@@ -13,9 +13,9 @@ import sample_post  # noqa: E402
 import wholechip  # noqa: E402
 
 DECK = blocks.BENCHES / "sample.sp"
-# The kit's models stopped the bootstrap fault's fast-corner run on a time-step failure at
-# 200 ns, so a failed run is repeated at 100 ns and then 50 ns
-LADDER = ("200n", "100n", "50n")
+# The kit's models have stopped runs of this deck on a time-step failure, so a failed run is
+# repeated at 200 ns and then 100 ns
+LADDER = ("500n", "200n", "100n")
 
 # Inner bootstrap nodes that the deck saves, named through the front end's hierarchy
 INNER = re.compile(r"\bxfe\.(xsw[pn])\.(\w+)")

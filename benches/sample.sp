@@ -115,10 +115,10 @@ save v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
 + v(xfe.xswp.bt) v(xfe.xswp.gate) v(xfe.xswp.yb) v(xfe.xswp.mid)
 + v(xfe.xswn.smpb) v(xfe.xswn.slow) v(xfe.xswn.slowb) v(xfe.xswn.en) v(xfe.xswn.smpl) v(xfe.xswn.smplf) v(xfe.xswn.midb) v(xfe.xswn.bb)
 + v(xfe.xswn.bt) v(xfe.xswn.gate) v(xfe.xswn.yb) v(xfe.xswn.mid)
-* The 200 ns step ceiling stays, because 500 ns (1 uV from it on every held level)
-* stopped the bootstrap fault's fast-corner run on a time-step failure. benches/sample.py
-* repeats a run that stops at 200 ns with 100 ns and then 50 ns.
-tran 200n 1621.25u
+* A 500 ns step ceiling moves no figure by more than 0.0002 LSB against 200 ns (sample bench
+* cost note). benches/sample.py repeats a run that stops on a time-step failure with 200 ns
+* and then 100 ns.
+tran 500n 1621.25u
 
 * Record each level at the rising clock edge where D9 would be evaluated, 1.5625 us after SMP falls
 let input_wave = v(inp) - v(inn)
