@@ -20,7 +20,7 @@ than 0.0012 LSB, 56 s against 98 s), and its fault still fails at 2.0 LSB.
 After the fast-corner leakage redesign the 500 ns ceiling was tried again
 (runs of `signoff sim signoff/botaq.toml sample` at each corner, seven at a
 time on 8 cores, 2026-12-25). Against 200 ns it moved the sampling deviation
-by at most 0.00007 LSB (0.012959 and 0.012959 typical, 0.020627 and 0.020697
+by at most 0.00015 LSB (0.012959 and 0.012959 typical, 0.020627 and 0.020697
 slow, 0.040423 and 0.040277 fast) and the largest bootstrap device voltages by
 at most 0.05 mV, and took 158 to 164 s of wall time a run against 178 to
 190 s. The bootstrap fault's run at the fast corner now finishes at 500 ns
