@@ -209,3 +209,15 @@ now covers the case, or says that it is not built yet.
        after different histories.
      - Own rows ``frames_history`` (at most 1 LSB) and ``frames_over_range``
        (codes 1023 and 0) of bench ``frames``, every corner
+   * - Notes
+     - The review of the corners listed three points for the datasheet: the
+       model's codes agree with the transistors to exactly 1 LSB, the bound,
+       at three of eight inputs at fast; the input range is plus and minus
+       0.984 VREF differential (gain 1/alpha, about 1.016), which the
+       datasheet did not state; the top plates' wiring is 0.84 % of the array
+       against the plan's 0.5 %.
+     - Minor
+     - The datasheet states the input range from the measured alpha, the
+       model's agreement with its margin, and the wiring share.
+     - Row ``model_agreement`` (``convert.model_dev_lsb``); ``model.alpha``
+       and ``steps.alpha`` at every corner; the datasheet's input range

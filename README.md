@@ -188,16 +188,16 @@ top-level instance still lists the 99 output nodes as one vector.
 |---|---|---|
 | convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts once after a reset of 17 cycles, and every row judges that first conversion (note on the convert bench's first conversion). The comparator common mode is read just before the D9, D1 and D0 comparisons. Beside them the bench makes the model's block runs at its corner and converts the same inputs with the model, without comparator noise because the transient has none. | monotonic, line_dev_lsb, power_uw, top_min_v, top_max_v, cm_step_mv, model_dev_lsb, idle_power_uw, idle_vdd_nw, idle_vref_nw, idle_vcm_nw, idle_vaq_nw |
 | model | The model's block runs at the corner (below), then the model in Verilator: 500 mismatch draws at the kit's unit sigma, a 4096-point coherent sine at 2039/4096 of the sample rate and -0.5 dBFS, and the switching energy over all 1024 codes | dnl_mid_rms_lsb, sndr_db, alpha, comp_offset_mv, comp_noise_mv, settle_residual, energy_cvref2, energy_reset_cvref2 |
-| sample | The front end with the comparator (held in reset, CLK low) and the drivers as load samples 33 levels in a far-apart order | line_dev_lsb and the largest bootstrap device voltages |
+| sample | The front end with the comparator (held in reset, CLK low) and the drivers as load samples 33 levels in a far-apart order, at a 500 ns step ceiling (note on the sample bench's cost); the largest drain-source, gate-source and gate-drain voltage over every device of both bootstraps | line_dev_lsb, vds_max_v, vgs_max_v, vgd_max_v |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
 | frames | Six whole-circuit conversions back to back in one process after a reset of half a cycle, inputs -0.95, +0.95, +0.95, -0.95, +1.05 and -1.05 FS. Each input moves to the next frame's level with a 50 ns edge in the high half of the D5 comparison, after the comparator has decided. Each code is read from DOUT 0.3 us after DONE rises. Frame 3 is compared with frame 2 and frame 4 with frame 1 (equal inputs after different histories) by their codes, by the held value just before D9 and by the residue just before D0, and frames 5 and 6 must give 1023 and 0. The step of the held value at each input move is the input's coupling through the switch while it is off. | code1 to code6, history_lsb, held_history_lsb, residue_history_lsb, input_move_lsb, over_range_errors, top_min_v, top_max_v |
-| comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, then the decision time at 0.6 mV of overdrive | offset_mv, decision_ns |
+| comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, first within plus and minus 5 mV and, when the trip lies outside, within 50 mV on its side (note on the comparator trip search's cost); then the decision time at 0.6 mV of overdrive, and the hand-over: the time from the clock edge to the last moment before regeneration at which the latch's differential output overtakes the first stage's (note on the comparator noise window) | offset_mv, decision_ns, handover_ns |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
 | steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. The channel current of every switch gives the charge that passes from one reference to another through a plate at each of the 36 moves and 4 plate resets. | alpha, step_err_lsb, shoot_through_fc |
 | drivers | One driver of each of the eight kinds, each with its own reference sources and a kit MIM capacitor of its group's area as the plate, first with every select high and then with every select low | allhigh_ref_current_na, alllow_ref_current_na |
 | logic | The sequencer's testbench in Icarus around the model's analog side with the ideal parameter file: exact codes over a 1024-step ramp and both rails, the four Vaq selects against the truth table in every conversion, one-hot selects, DONE and SMP timing, and resets released at seven offsets from a rising edge | failures, unknown_outputs |
 | logic_reset | The reset test in Icarus: power-up with every flop and RST_N unknown, resets asserted mid-frame and released near and away from a rising edge, and a pulse shorter than a cycle, counting unknown output bits at both edges | unknown_outputs |
-| flow | The sequencer through the stock OpenROAD flow on ihp-sg13g2 (see below) | violations, slack_slow_ns, slack_fast_ns |
+| flow | The sequencer through the stock OpenROAD flow on ihp-sg13g2, and its power with the activity of whole conversions (see below) | cells, cell_area_um2, violations, slack_slow_ns, slack_fast_ns, power_uw, power_slow_uw, power_fast_uw and their parts |
 | rules | The project's own measurement of LU.b and the wide-metal spacing on the drawn front end (see below) | lu_b_max_um, wide_spacing_violations |
 
 The whole-circuit benches run ngspice with a 100 ns step ceiling and
@@ -231,6 +231,25 @@ a copy of the project.
 | vaq_d1_inverted | The Vaq truth table with D1 inverted | logic_bench |
 | m6_unit_on_m5 (frontend.toml) | One M6 unit wired to M5 in the layout script | lvs |
 
+## Crossings
+
+The sign-off judges three corners. `make crossings` runs the benches at eight
+more, where the ranges cross: ss at 1.32 V and 0 C and at 1.08 V and 70 C, ff
+at 1.08 V and 70 C and at 1.32 V and 0 C (with the passives of the slow and
+fast corners), ss with best-case and ff with worst-case passives, and sf and
+fs at 1.2 V and 27 C, with VREF equal to VDD at each. `crossings/run.py`
+calls `signoff sim` on `crossings/crossings.toml`, which includes
+`signoff/botaq.toml` and adds the eight corners; it lives outside `signoff/`,
+so CI does not run it. Each bench runs without mismatch samples (the
+comparator's offset sigma at the slow and fast corners is an own row of the
+sign-off instead): comparator (nominal trip, decision time and hand-over),
+drivers, settle, steps, sample, hold, frames, model and convert. The run
+takes about 40 minutes on 8 cores. `doc/crossings.py`, run by the same make
+target, writes `doc/crossings.md` from its output: every figure against its
+limit at each crossing, and the commit and CPU time of the run. A bench that
+fails at a crossing is listed there as failed and is never left out of the
+table.
+
 ## Model
 
 The real-number model in `model/` converts with the real sequencer and
@@ -244,7 +263,7 @@ simulate one block at the bench's corner, with the extracted front end:
 | Run | Gives |
 |---|---|
 | The comparator's trip search (its bench's deck, no mismatch) | the offset and the decision time |
-| `.noise` of the comparator's input pair and tail at their evaluation bias, DIP and DIN held at VDD/4 | the input noise, an estimate: the white input density times the square root of one over twice the integration time, taken as half the decision time |
+| `.noise` of the comparator's input pair and tail at their evaluation bias, DIP and DIN held at VDD/4 | the input noise, an estimate: the white input density times the square root of one over twice the integration time, which is the hand-over measured by the trip search at the same corner |
 | The steps deck | alpha and each group's capacitance on each side, from its own moves |
 | The settle deck | the share of the D9 step not settled at the next comparison |
 | The sampler deck (`benches/sampler.sp`, typed out by `gen_sampler.py`) | the cubic of the held value against nine input levels, and the droop, with the plates held in each level's final state from D9 to D0 |
@@ -263,6 +282,17 @@ bench's run folder (`make flow` runs it by hand in `build/flow`). It times
 the routed design at each corner in its own OpenSTA session and prints the
 violations and the worst setup or hold slack of each corner. The flow's
 `make lvs` fails as installed and is left out, so the sequencer has no LVS.
+
+The flow also gives the sequencer's power, which the converter's power rows
+leave out because the sequencer is Verilog in every whole-circuit run. The
+routed netlist (`6_final.v`) is simulated in Icarus with the kit's zero-delay
+cell models over eight conversions at 320 kHz, with comparator decisions from
+a seeded sequence (`flow/power_tb.sv`), and its outputs must equal the RTL's
+a quarter period after every edge. OpenROAD then reads that activity and the
+extracted wiring (`flow/power.tcl`) and reports the power at the kit's typical
+Liberty (1.2 V, 25 C) and at the flow's slow and fast corners. Zero-delay
+models carry no glitch, so the figure holds every functional toggle and
+leaves out glitch power.
 
 ## Front-end layout
 

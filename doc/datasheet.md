@@ -132,9 +132,14 @@ the usual reference figure. The model's own test, on the ideal array, gives
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the comparator's input noise is an estimate. A `.noise` run of
 the input pair and its tail at their evaluation bias gives the white input
-density, and the noise of an integrator that runs for half the decision time
-follows from it. The estimate enters the model's SNDR run and no transistor
-figure.
+density S (V/sqrt(Hz)). The first stage integrates the input until the latch
+takes over, so the noise is that of an integrator over the hand-over time T:
+sigma = S / sqrt(2 T). T is measured on the comparator at the same corner, in
+the two timing runs of its trip search, as the time from the clock edge to the
+last moment before regeneration at which the latch's differential output
+overtakes the first stage's; the shorter of the two is taken. The estimate
+leaves out the latch's own noise and assumes a white density, and it enters
+the model's SNDR run and no transistor figure.
 
 ## Stability and start-up
 
