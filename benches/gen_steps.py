@@ -204,10 +204,10 @@ def select_sources(states):
     return lines
 
 
-def instances():
-    """The front end, the comparator as its load and the top level's drivers."""
+def instances(drivers=True):
+    """The front end, the comparator as its load and, unless left out, the top level's drivers."""
     plates = [name.lower() for name in plate_names()]
-    return [
+    lines = [
         "",
         "* Front end",
         *wrap("XFE inp inn topp topn", plates[:14]),
@@ -217,10 +217,14 @@ def instances():
         "XCMP topp topn clk en outp outn vdd 0 comparator",
         "Coutp_est outp 0 3f $ estimate: output routing to the sequencer",
         "Coutn_est outn 0 3f $ estimate: output routing",
-        "",
-        "* Drivers as wired at the top level",
-        *wrap("XDRV vref vcm vaq vdd 0", plates + [name.lower() for name in select_names()] + ["botaq_drivers"]),
     ]
+    if drivers:
+        lines += [
+            "",
+            "* Drivers as wired at the top level",
+            *wrap("XDRV vref vcm vaq vdd 0", plates + [name.lower() for name in select_names()] + ["botaq_drivers"]),
+        ]
+    return lines
 
 
 def deck(currents=True):

@@ -1,8 +1,7 @@
-* BOTAQ sample bench: 33 held levels across full scale
+* BOTAQ sample bench: 33 held levels across full scale, the comparator as load
 .include ../circuits/frontend.spice
 .include ../circuits/bootstrap.spice
 .include ../circuits/cdac.spice
-.include ../circuits/bpdrv.spice
 .include ../circuits/comparator.spice
 
 * Supply and references through their source resistance
@@ -58,12 +57,6 @@ Rclk clk_src clk 50
 Ven en_src 0 0
 Ren en_src en 1k
 
-* Static selects for the reset state: every M plate at VSS, every L plate at VREF
-Vselhi selhi_src 0 {vdd}
-Rselhi selhi_src selhi 1k
-Vsello sello_src 0 0
-Rsello sello_src sello 1k
-
 * Front end
 XFE inp inn topp topn
 + bpm6 bpm5 bpm4 bpm3 bpm2 bpm1 bpm0 bpl6 bpl5 bpl4 bpl3 bpl2 bpl1 bpl0
@@ -75,37 +68,38 @@ XCMP topp topn clk en outp outn vdd 0 comparator
 Coutp_est outp 0 3f $ estimate: output routing to the sequencer
 Coutn_est outn 0 3f $ estimate: output routing
 
-* P-side drivers
-XDPM6 sello sello selhi bpm6 vref vcm vdd 0 bpdrv_rcg_w32
-XDPM5 sello sello selhi bpm5 vref vcm vdd 0 bpdrv_rcg_w16
-XDPM4 sello sello selhi bpm4 vref vcm vdd 0 bpdrv_rcg_w8
-XDPM3 sello sello selhi bpm3 vref vcm vdd 0 bpdrv_rcg_w4
-XDPM2 sello sello selhi bpm2 vref vcm vdd 0 bpdrv_rcg_w2
-XDPM1 sello sello selhi bpm1 vref vcm vdd 0 bpdrv_rcg_w1
-XDPM0 sello sello sello selhi bpm0 vref vcm vaq vdd 0 bpdrv_m0
-XDPL6 selhi sello sello bpl6 vref vcm vdd 0 bpdrv_rcg_w32
-XDPL5 selhi sello sello bpl5 vref vcm vdd 0 bpdrv_rcg_w16
-XDPL4 selhi sello sello bpl4 vref vcm vdd 0 bpdrv_rcg_w8
-XDPL3 selhi sello sello bpl3 vref vcm vdd 0 bpdrv_rcg_w4
-XDPL2 selhi sello sello bpl2 vref vcm vdd 0 bpdrv_rcg_w2
-XDPL1 selhi sello sello bpl1 vref vcm vdd 0 bpdrv_rcg_w1
-XDPL0 selhi sello sello bpl0 vref vcm vaq vdd 0 bpdrv_l0
-
-* N-side drivers
-XDNM6 sello sello selhi bnm6 vref vcm vdd 0 bpdrv_rcg_w32
-XDNM5 sello sello selhi bnm5 vref vcm vdd 0 bpdrv_rcg_w16
-XDNM4 sello sello selhi bnm4 vref vcm vdd 0 bpdrv_rcg_w8
-XDNM3 sello sello selhi bnm3 vref vcm vdd 0 bpdrv_rcg_w4
-XDNM2 sello sello selhi bnm2 vref vcm vdd 0 bpdrv_rcg_w2
-XDNM1 sello sello selhi bnm1 vref vcm vdd 0 bpdrv_rcg_w1
-XDNM0 sello sello sello selhi bnm0 vref vcm vaq vdd 0 bpdrv_m0
-XDNL6 selhi sello sello bnl6 vref vcm vdd 0 bpdrv_rcg_w32
-XDNL5 selhi sello sello bnl5 vref vcm vdd 0 bpdrv_rcg_w16
-XDNL4 selhi sello sello bnl4 vref vcm vdd 0 bpdrv_rcg_w8
-XDNL3 selhi sello sello bnl3 vref vcm vdd 0 bpdrv_rcg_w4
-XDNL2 selhi sello sello bnl2 vref vcm vdd 0 bpdrv_rcg_w2
-XDNL1 selhi sello sello bnl1 vref vcm vdd 0 bpdrv_rcg_w1
-XDNL0 selhi sello sello bnl0 vref vcm vaq vdd 0 bpdrv_l0
+* Bottom plates held at their reset levels, every M plate at VSS and every L plate at VREF.
+* The drivers stand still through the whole bench, so 500 ohm to each reset level stands in for
+* each driver's closed switch: with the 28 drivers themselves every held level was the same to
+* 0.0013 LSB at the typical corner, at seven times the CPU time (note on the sample bench's cost).
+Rpm6 bpm6 0 500
+Rpm5 bpm5 0 500
+Rpm4 bpm4 0 500
+Rpm3 bpm3 0 500
+Rpm2 bpm2 0 500
+Rpm1 bpm1 0 500
+Rpm0 bpm0 0 500
+Rpl6 bpl6 vref 500
+Rpl5 bpl5 vref 500
+Rpl4 bpl4 vref 500
+Rpl3 bpl3 vref 500
+Rpl2 bpl2 vref 500
+Rpl1 bpl1 vref 500
+Rpl0 bpl0 vref 500
+Rnm6 bnm6 0 500
+Rnm5 bnm5 0 500
+Rnm4 bnm4 0 500
+Rnm3 bnm3 0 500
+Rnm2 bnm2 0 500
+Rnm1 bnm1 0 500
+Rnm0 bnm0 0 500
+Rnl6 bnl6 vref 500
+Rnl5 bnl5 vref 500
+Rnl4 bnl4 vref 500
+Rnl3 bnl3 vref 500
+Rnl2 bnl2 vref 500
+Rnl1 bnl1 vref 500
+Rnl0 bnl0 vref 500
 
 .control
 set wr_singlescale

@@ -40,3 +40,28 @@ def test_schedule_order():
     assert stop > records[-1][3]
     deck = gen_sampler.deck()
     assert deck.count("levels.txt") == len(gen_sampler.LEVELS)
+
+
+def test_plates_follow_their_levels_without_drivers():
+    deck = gen_sampler.deck()
+    assert "botaq_drivers" not in deck
+    lines = deck.splitlines()
+    # Every one of the 28 bottom plates has its own source and resistor
+    for side in "pn":
+        for part in "ml":
+            for plate in range(7):
+                net = f"b{side}{part}{plate}"
+                assert f"R{net} {net}_src {net} {gen_sampler.PLATE_OHMS}" in lines
+    # In reset an M plate sits at VSS and an L plate at VREF
+    first = {line.split()[0]: line for line in lines if line.startswith("Vb")}
+    assert " 0 pwl( 0 0 " in first["Vbpm6"]
+    assert " 0 pwl( 0 {vdd} " in first["Vbpl6"]
+
+
+def test_plate_sources_reach_every_reference():
+    states = [(0.0, {"PM0": "G"}), (1e-6, {"PM0": "A"}), (2e-6, {"PM0": "C"}), (3e-6, {"PM0": "R"})]
+    text = "\n".join(gen_sampler.plate_sources(states))
+    assert "0 0 1.000000u 0 1.002000u {vdd/4}" in text
+    assert "2.000000u {vdd/4} 2.002000u {vdd/2}" in text
+    assert "3.000000u {vdd/2} 3.002000u {vdd}" in text
+    assert gen_sampler.plate_sources([(0.0, {"NL3": "R"})]) == ["Vbnl3 bnl3_src 0 {vdd}", "Rbnl3 bnl3_src bnl3 500"]

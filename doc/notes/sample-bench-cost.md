@@ -26,3 +26,30 @@ at most 0.05 mV, and took 158 to 164 s of wall time a run against 178 to
 190 s. The bootstrap fault's run at the fast corner now finishes at 500 ns
 (29.8 LSB, caught). The ceiling is therefore 500 ns, and a run that still
 stops on a time-step failure is repeated at 200 ns and then 100 ns.
+
+The clean-clone `.ci/run` at commit 7bd8870 took 204 CPU-minutes, over the
+budget of 150, and the sample bench ran nine times in it at about 160 s of
+CPU time each. The bottom-plate drivers were most of that: the bench held
+their selects still, yet their 504 transistors were evaluated at every time
+point beside the 90 of the front end and the comparator. The drivers now
+give way to a 500 ohm resistor from each bottom plate to its reset level
+(VSS for the M plates, VREF for the L plates); the comparator stays as the
+top plates' load. Against the runs of that CI, every held level moved by at
+most 0.0017 LSB (typical), 0.0009 LSB (slow) and 0.0016 LSB (fast), and the
+sampling deviation was 0.012843, 0.020567 and 0.040454 LSB against 0.012959,
+0.020697 and 0.040277. The largest bootstrap device voltages moved by at most
+0.1 mV. With 5 kohm instead of 500 ohm the held levels at the typical corner
+moved by at most 0.0034 LSB, so the figure does not hang on the value. A run
+takes 20 to 21 s of CPU time against about 160 s.
+
+The model's sampler deck (`benches/sampler.sp`, typed out by
+`gen_sampler.py`) took about 75 s of CPU time in each of the nine block runs
+of CI for the same reason, though its plates move: to each level's final
+state when D9 is registered, and back to reset after D0. Each bottom plate
+now follows those levels from a source through 500 ohm. At the typical
+corner the held levels moved by at most 0.0043 LSB (at full scale, a gain
+change of 4 parts per million) and the droop window by at most 0.0018 LSB
+against the runs with the drivers, and the model's SNDR was 60.505, 60.208
+and 60.273 dB at typical, slow and fast against 60.502, 60.211 and 60.263 dB
+(model bench, schematic comparator and drivers, extracted front end). The
+deck takes 12 s of wall time against about 75 s.
