@@ -8,7 +8,8 @@
 vsupply vdd 0 {vdd}
 
 * Differential input
-* Each input settles through 10 kohm onto the DAC capacitance (RC = 32 ns) during the reset half.
+* Each input settles through 10 kohm onto the DAC capacitance (RC = 32 ns): a trial's input is
+* constant, so the operating point settles it, and a timing run steps it in the reset half.
 * The search alters the step sources, so that one run can also make a decision opposite to the one it times.
 vcommon common 0 {vcm}
 vinp inpsource common pwl(0 0 3.2u 0 3.21u 0)
@@ -88,6 +89,12 @@ let trip = 0
 let rising = 0
 let falling = 0
 let held = 1
+
+* A trial decides once, from the reset state that the operating point gives, so its clock
+* edge comes 0.2 us in and it stops 0.3 us after that edge, long after any decision. The
+* timing runs keep the real clock, whose reset half comes first.
+let vclk = @vsupply[dc]
+alter @vclock[pulse] = [ 0 $&vclk 0.2u 2n 2n 1.5605u 3.125u ]
 echo "* differential input (V), OUTP (V), OUTN (V) at the end of the evaluation" > offset_trials.txt
 
 * Try both ends of the near window, widen it on the side where the trip lies when both
@@ -115,7 +122,7 @@ while upper - lower gt resolution
   alter @vinp[pwl] = [ 0 $&after 3.2u $&after 3.21u $&after ]
   let after = -vtrial / 2
   alter @vinn[pwl] = [ 0 $&after 3.2u $&after 3.21u $&after ]
-  tran $tstep 3.1u
+  tran $tstep 0.5u 0 $tstep
   let last = length(time) - 1
   let high = v(outp)[last]
   let low = v(outn)[last]
@@ -166,7 +173,9 @@ while upper - lower gt resolution
 end
 
 if bracketed
-  * Time both decisions at the overdrive, each after an opposite one
+  * Time both decisions at the overdrive, each after an opposite one, at the real clock. Each
+  * run stops 0.31 us after its second rising edge, before the falling edge that follows.
+  alter @vclock[pulse] = [ 0 $&vclk 1.5625u 2n 2n 1.5605u 3.125u ]
   let trip = (lower + upper) / 2
   let before = (trip - 10m) / 2
   let after = (trip + overdrive) / 2
@@ -174,7 +183,7 @@ if bracketed
   let before = -before
   let after = -after
   alter @vinn[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
-  tran $tstep 6.4u
+  tran $tstep 5u
   meas tran clockrise when v(clk)=$&half rise=2
   meas tran outprise when v(outp)=$&half rise=1 td=3.2u
   meas tran heldlow find v(outp) at=4.65u
@@ -189,7 +198,7 @@ if bracketed
   let before = -before
   let after = -after
   alter @vinn[pwl] = [ 0 $&before 3.2u $&before 3.21u $&after ]
-  tran $tstep 6.4u
+  tran $tstep 5u
   meas tran clockfall when v(clk)=$&half rise=2
   meas tran outnrise when v(outn)=$&half rise=1 td=3.2u
   meas tran heldhigh find v(outp) at=4.65u

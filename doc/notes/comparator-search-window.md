@@ -18,3 +18,18 @@ a sample far outside the usual range is still found and the planted fault
 (offset sigma near 5 mV) is still measured in full. The resolution of the
 bisection is unchanged. On 40 samples at the typical corner the sigma was
 1.3696 mV with the new search, and a sample took about 4.5 s against 6 s.
+
+**Shorter transients.** Each trial used to run the real clock from 0 to
+3.1 us and read the decision at the end of the evaluation, though the
+decision falls within 40 ns of the rising edge at 1.5625 us and the reset
+half before it starts from the operating point that the trial's constant
+input sets anyway. A trial now moves the clock's first rising edge to 0.2 us
+and stops 0.3 us after it. The two timing runs keep the real clock, because
+each times a decision after an opposite one and checks that the output latch
+holds that one through the reset half; they now stop at 5 us, 0.31 us after
+the second rising edge, instead of 6.4 us, which also leaves out the falling
+edge where most of the kit's rare time-step failures struck. On 40 samples
+at the typical corner and VCM the sigma was 1.370052 mV; every sample's
+offset was within 0.039 mV (one bisection step), its decision time within
+0.013 ns and its hand-over within 0.093 ns of the runs with the old
+transients, and one sample took 3.81 s of CPU time against 4.92 s.
