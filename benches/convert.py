@@ -80,14 +80,8 @@ def stop_time(count):
 
 def input_wave(fractions, sign):
     """PWL points of one input: each frame's level, set MOVE_BEFORE ahead of its SMP rise."""
-    def level(fraction):
-        return f"{{vdd*{0.5 + sign * fraction / 2:.6f}}}"
-
-    points = [f"0 {level(fractions[0])}"]
-    for frame, fraction in enumerate(fractions[1:], 1):
-        moment = frame_start(frame) - MOVE_BEFORE
-        points.append(f"{moment:.6e} {level(fractions[frame - 1])} {moment + MOVE_EDGE:.6e} {level(fraction)}")
-    return "\n+ ".join(points)
+    moments = [frame_start(frame) - MOVE_BEFORE for frame in range(1, len(fractions))]
+    return wholechip.stepped_input(fractions, sign, moments, MOVE_EDGE)
 
 
 def frame_figures(power, plates, frame):

@@ -60,14 +60,8 @@ def frame_start(frame):
 
 def input_wave(sign):
     """PWL points of one input: each frame's level until the frame before it converts."""
-    def level(fraction):
-        return f"{{vdd*{0.5 + sign * fraction / 2:.6f}}}"
-
-    points = [f"0 {level(INPUTS[0])}"]
-    for frame, fraction in enumerate(INPUTS[1:], 1):
-        moment = frame_start(frame) + MOVE
-        points.append(f"{moment:.6e} {level(INPUTS[frame - 1])} {moment + EDGE:.6e} {level(fraction)}")
-    return "\n+ ".join(points)
+    moments = [frame_start(frame) + MOVE for frame in range(1, len(INPUTS))]
+    return wholechip.stepped_input(INPUTS, sign, moments, EDGE)
 
 
 def plate_figures(plates, vdd):

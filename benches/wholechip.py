@@ -70,6 +70,21 @@ def clock_and_reset(reset_end):
 
 
 
+def stepped_input(fractions, sign, moments, edge):
+    """PWL points of one input of a run of frames, one level a frame.
+
+    Each fraction of full scale holds until the moment given for the next one, where the
+    input moves to it with the given edge; sign is +1 for VINP and -1 for VINN.
+    """
+    def level(fraction):
+        return f"{{vdd*{0.5 + sign * fraction / 2:.6f}}}"
+
+    points = [f"0 {level(fractions[0])}"]
+    for previous, fraction, moment in zip(fractions, fractions[1:], moments):
+        points.append(f"{moment:.6e} {level(previous)} {moment + edge:.6e} {level(fraction)}")
+    return "\n+ ".join(points)
+
+
 def prepare_top(folder):
     """Copy the top level with the sequencer image linked into the run folder.
 
