@@ -163,7 +163,9 @@ now covers the case, or says that it is not built yet.
        ``crossings/crossings.toml`` outside ``signoff/``, and
        ``doc/crossings.py`` writes the table. A block that fails there is
        mended, and the case becomes a row or a line in ``signoff/pending``.
-     - ``make crossings`` and its table ``doc/crossings.md``; own row
+     - ``make crossings`` and its table ``doc/crossings.md`` (every row met
+       at the eight crossings; smallest margin the bootstrap's 1.484 V
+       drain-source voltage at ss, 1.32 V, 0 C); own row
        ``comparator_offset_corners`` (offset sigma at the slow and fast
        corners)
    * - R16

@@ -31,88 +31,112 @@ VINN ->| bootstrap |-- TOPN -- array N: M 32 16 8 4 2 1 1, L the same |
 
 Every figure below was printed by the whole `signoff run signoff/botaq.toml`
 and `signoff run signoff/frontend.toml` at the end of one `.ci/run` on a clean
-clone at commit fc6b032, made on 2026-12-25. Both configurations ended
-`SIGNOFF PASS`. The front end (both bootstraps and both arrays) is drawn, and
-every bench that holds it simulates its extracted layout (capacitance only).
-The comparator and the drivers are simulated from their schematics with
-estimated wire loads, which is why signoff labels the rows of botaq.toml "met
-on the schematic". Rows judged on the real-number model are marked model.
-Limits are the specification's; rows marked own are the design's.
+clone at commit d7565c4, made on 2026-12-25 with an empty HOME. Both
+configurations ended `SIGNOFF PASS`. The front end (both bootstraps and both
+arrays) is drawn, and every bench that holds it simulates its extracted layout
+(capacitance only). The comparator and the drivers are simulated from their
+schematics with estimated wire loads, which is why signoff labels the rows of
+botaq.toml "met on the schematic". Rows judged on the real-number model are
+marked model. Limits are the specification's; rows marked own are the
+design's.
 
 | Row | Limit | Result (typical, slow, fast) | Netlist |
 |---|---|---|---|
 | Convert, monotonic | 1 | 1, 1, 1 | extracted front end |
 | Convert, distance from the fitted line | at most 3 LSB | 0, 0, 0.43 LSB | extracted front end |
-| Sample linearly | at most 0.5 LSB | 0.012, 0.020, 0.043 LSB | extracted front end |
-| Hold droop, rail inputs | at most 1 LSB | 0.34 LSB (fast only) | extracted front end |
-| Hold budget (own) | at most 0.5 LSB | 0.34 LSB (fast only) | extracted front end |
-| Comparator offset sigma, 40 samples | at most 3 mV (stretch 2 mV) | 1.28, 1.26, 1.24 mV at VCM - VREF/32, VCM, VCM + VREF/32 (typical only) | schematic |
+| Sample linearly | at most 0.5 LSB | 0.013, 0.021, 0.040 LSB | extracted front end |
+| Hold droop, rail inputs | at most 1 LSB | 0.35 LSB (fast only) | extracted front end |
+| Hold budget (own) | at most 0.5 LSB | 0.35 LSB (fast only) | extracted front end |
+| Comparator offset sigma, 40 samples | at most 3 mV (stretch 2 mV) | 1.40, 1.37, 1.34 mV at VCM - VREF/32, VCM, VCM + VREF/32 (typical only) | schematic |
+| Comparator offset sigma at slow and fast, 40 samples (own) | at most 3 mV | slow 1.34, 1.31 mV; fast 1.73, 1.54 mV, at VCM - VREF/32 and VCM | schematic |
 | DAC DNL, RMS mid-scale, 500 draws | at most 0.25 LSB | 0.086, 0.085, 0.086 LSB | model |
-| SNDR, -0.5 dBFS at 2039/4096 fs | at least 57 dB (stretch 59 dB) | 59.91, 59.61, 59.76 dB | model |
-| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.139 uW (typical only) | extracted front end |
+| SNDR, -0.5 dBFS at 2039/4096 fs | at least 57 dB (stretch 59 dB) | 60.51, 60.21, 60.27 dB | model |
+| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.138 uW (typical only) | extracted front end |
+| Power at the fast corner (own) | at most 0.35 uW | 0.320 uW (fast only) | extracted front end |
 | Model against transistors, eight DC inputs | at most 1 LSB | 1, 0, 1 LSB | model and extracted front end |
 | Sequencer bench against the model | 0 failures | 0 | logic |
 | Sequencer reset test | 0 unknown outputs | 0 | logic |
 | Sequencer flow: violations, slack at slow and fast Liberty, 5 % derate | 0, at least 0 ns | 0, 0.287 ns, 0.122 ns | routed sequencer |
-| Comparator common-mode move at D1 and D0 (own) | at most 33.75 mV | 3.97, 3.43, 4.45 mV | extracted front end |
+| Comparator common-mode move at D1 and D0 (own) | at most 33.75 mV | 3.97, 3.49, 4.45 mV | extracted front end |
+| Consecutive frames: code difference of equal inputs after different histories (own) | at most 1 LSB | 0, 0, 0 LSB | extracted front end |
+| Consecutive frames: +1.05 and -1.05 FS missing code 1023 or 0 (own) | 0 | 0, 0, 0 | extracted front end |
 | DAC settling after D9 (own) | at most 0.25 LSB | 0.048, 0.044, 0.060 LSB | extracted front end |
 | Switching-table steps (own) | at most 0.25 LSB | 0.047, 0.040, 0.080 LSB | extracted front end |
-| Shoot-through charge at any move or plate reset (own) | at most 1 fC | 0.047, 0.002, 0.044 fC | extracted front end |
-| Driver reference current, every select high (own) | at most 100 nA | 0.07, 0.04, 2.6 nA | schematic |
-| Driver reference current, every select low (own) | at most 100 nA | 0.10, 0.003, 4.4 nA | schematic |
-| Front end: DRC errors, LVS | 0, match | 0, match | layout |
+| Shoot-through charge at any move or plate reset (own) | at most 1 fC | 0.034, 0.001, 0.047 fC | extracted front end |
+| Driver reference current, every select high (own) | at most 100 nA | 0.031, 0.087, 1.21 nA | schematic |
+| Driver reference current, every select low (own) | at most 100 nA | 0.098, 0.003, 3.72 nA | schematic |
+| Bootstrap devices: largest drain-source, gate-source, gate-drain voltage (own) | at most 1.5 V each | 1.292, 1.240, 1.240 V; 1.245, 1.115, 1.114 V; 1.366, 1.366, 1.365 V | extracted front end |
+| Front end: DRC errors, LVS | 0, match | 0, match (316 devices, 35 ports) | layout |
 | Front end: LU.b distance (own) | at most 20 um | 2.62 um | layout |
 | Front end: wide-metal spacing (own) | 0 places | 0 | layout |
 
 The datasheet (`doc/datasheet.md`) lists these with the model's block-run
-figures, the switching energy and the plots.
+figures, the switching energy, the idle power, the sequencer's power and the
+plots, and `doc/crossings.md` holds the same benches at eight more corners.
 
 The comparator is held at VCM and at VCM plus and minus VREF/32, because the
 common mode of the last two decisions moves. The convert bench measures that
-move at 3.4 to 4.5 mV, far inside VREF/32 (33.75 mV at the lowest VREF), and
-the offset sigma agrees within 0.04 mV at all three common modes. The comparator
-decides 0.6 mV of overdrive in 19.8 to 25.6 ns over the 120 runs at the
-typical corner.
+move at 3.5 to 4.5 mV, far inside VREF/32 (33.75 mV at the lowest VREF), and
+the offset sigma changes by at most 0.07 mV over the three common modes at
+the typical corner. At 0.6 mV of overdrive the comparator decides in 20.0 to
+25.7 ns over the 120 runs at the typical corner, 26.8 to 33.0 ns over the 80
+at slow and 19.2 to 21.4 ns over the 80 at fast.
 
 The eight convert inputs give codes 18, 159, 300, 441, 582, 723, 864 and
-1005 at the typical and slow corners, each 141 codes apart. The model gives
-the same codes except 1006 at +0.95 FS at typical, and 299, 724 and 1007 against
-300, 723 and 1006 at fast. The codes spread by 1/alpha, because the drawn array
-has a top-plate ratio alpha of 0.984 at the typical corner (0.986 slow, 0.983
-fast, from the steps deck), against 0.990 on the schematic. Of the 100.6 fF of
-extracted TOP capacitance beside the units, 71.7 fF lies to the side's own
-bottom plates and scales with the array, and 26.6 fF (0.84 % of the array)
-lies to VSS, above the design's 0.5 % share for wiring. The top plates stay
-between -0.062 V and 1.171 V at the typical corner. Power is 0.105 uW at the
-slow corner and 0.53 uW at the fast corner, where leakage dominates. The drawn
-front end occupies 201.1 um by 86.2 um (17,338 um2, 0.0173 mm2) and carries
-1,792 fF of extracted wiring capacitance. The routed sequencer holds 862 cells
-(12,378 um2 of cell area).
+1005 at the typical and slow corners, each 141 codes apart, and 17, 158, 300,
+441, 582, 723, 865 and 1006 at fast. The model gives the same codes except
+865 and 1006 at typical, and 299, 724 and 1007 at fast, so it agrees with the
+transistors to exactly the bound of 1 LSB at two inputs at typical and three
+at fast. The codes spread by 1/alpha, because the drawn array has a top-plate
+ratio alpha of 0.984 at the typical corner (0.986 slow, 0.983 fast, from the
+steps deck), against 0.990 on the schematic, so the input range is plus and
+minus 0.984 VREF differential at typical. In the extraction read before the
+fast-corner leakage redesign, which moved only bootstrap devices, 100.6 fF of
+TOP capacitance lay beside the units: 71.7 fF to the side's own bottom plates
+that scales with the array, and 26.6 fF (0.84 % of the array) to VSS, above
+the design's 0.5 % share for wiring. The top plates stay between
+-0.085 V and 1.174 V at the typical corner in the convert bench, and between
+-0.145 V and 1.233 V in the frames bench, whose inputs reach 1.05 of full
+scale. Power is 0.107 uW at the slow corner, and the converter idles in reset
+at 0.005, 0.001 and 0.142 uW at typical, slow and fast. The drawn front end
+occupies 201.5 um by 87.1 um (17,560 um2, 0.0176 mm2). The routed sequencer
+holds 862 cells (12,378 um2 of cell area) and draws 5.34 uW at the kit's
+typical Liberty over whole conversions, 4.91 uW at its slow and 6.71 uW at
+its fast corner.
 
 The model takes its parameters from block runs at each corner. The
-comparator's input noise, a `.noise` estimate, is 0.45, 0.44 and 0.46 mV RMS,
-and the model's switching energy is -5.12 C VREF^2 without the plate reset and
+comparator's input noise, a `.noise` estimate integrated over the measured
+hand-over (19.1, 26.4 and 16.7 ns), is 0.344, 0.336 and 0.361 mV RMS, and the
+model's switching energy is -5.12 C VREF^2 without the plate reset and
 58.76 C VREF^2 with it at the typical corner, against -5.40 and 58.48 in the
 published design.
 
+Six consecutive frames (-0.95, +0.95, +0.95, -0.95, +1.05 and -1.05 FS) give
+codes 18, 1005, 1005, 18, 1023 and 0 at typical and slow and 17, 1006, 1006,
+17, 1023 and 0 at fast: equal inputs give equal codes whatever came before,
+with held values within 0.001 LSB and residues before D0 within 0.012 LSB,
+and an input move while the switch is open steps the held value by at most
+0.015 LSB.
+
 Every planted fault is caught. The comparator input pair at the kit's minimum
-gate length raises the offset sigma to 4.84 to 4.86 mV. The bootstrap gate
-pull-up on VDD raises the sampling deviation to 20.1 to 88.6 LSB, and through
-the model lowers the SNDR to 30.6, 28.1 and 26.6 dB. One dummy's CM and AQ
-selects swapped at the top level raise the step error to 2.00 to 2.05 LSB. D1
-inverted in the Vaq truth table gives 1,564 failed checks in the sequencer
-bench. One M6 unit wired to M5 in the layout script fails LVS.
+gate length raises the offset sigma to 4.94 mV. The bootstrap gate pull-up on
+VDD raises the sampling deviation to 19.9 to 90.7 LSB, and through the model
+lowers the SNDR to 26.6 to 30.9 dB. One dummy's CM and AQ selects swapped at
+the top level raise the step error to 2.00 to 2.05 LSB. D1 inverted in the Vaq
+truth table gives 1,564 failed checks in the sequencer bench. One M6 unit
+wired to M5 in the layout script fails LVS.
 
-The whole `.ci/run` took 26.8 minutes of wall time on 8 cores and
-123.6 minutes of CPU time (the limit is 150), so a 2-core machine needs about
-62 minutes. One whole-circuit convert run (107 us of transient, one
-conversion after a reset of 17 cycles) took 74 s of CPU time at the typical
-corner (input +0.299074 FS, run by hand after the clean-clone run). The convert bench judges the first conversion after
-reset, and the reasons are in the note on the convert bench's first
-conversion.
+The whole `.ci/run` took 27.6 minutes of wall time on 8 cores and
+133.4 minutes of CPU time (the limit is 150), so a 2-core machine needs about
+67 minutes. Its largest shares are the convert bench (two runs of four frames
+and the model's block runs, about 12 minutes of CPU time a corner), the
+comparator's 400 mismatch searches and the frames bench. The run before it,
+at commit 7bd8870, took 204 CPU-minutes; the notes on the sample bench's
+cost, the comparator trip search's cost and the convert bench's first
+conversion say what changed.
 
-Items that are not done or not met are listed in `signoff/pending`, which
-`signoff run` prints with their reasons.
+`signoff/pending` lists what is not done or not met, and `signoff run`
+prints it with the reasons; it is empty at this commit.
 
 ## Getting started
 
@@ -186,9 +210,9 @@ top-level instance still lists the 99 output nodes as one vector.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| convert | Eight whole-circuit runs in parallel, one ngspice process with one thread each, inputs from -0.95 to +0.95 FS. Each converts once after a reset of 17 cycles, and every row judges that first conversion (note on the convert bench's first conversion). The comparator common mode is read just before the D9, D1 and D0 comparisons. Beside them the bench makes the model's block runs at its corner and converts the same inputs with the model, without comparator noise because the transient has none. | monotonic, line_dev_lsb, power_uw, top_min_v, top_max_v, cm_step_mv, model_dev_lsb, idle_power_uw, idle_vdd_nw, idle_vref_nw, idle_vcm_nw, idle_vaq_nw |
+| convert | Eight inputs from -0.95 to +0.95 FS in two whole-circuit runs side by side, one ngspice process with one thread each. Each run is a reset of 17 cycles and then four frames back to back, the first at +0.95 or -0.95 FS, where a boost capacitor drained in reset would spoil the code first; each next input is set 1 us before SMP rises, after the plates have returned to reset (note on the convert bench's first conversion). The comparator common mode is read just before the D9, D1 and D0 comparisons, and each frame's power and top-plate range over its own window. Beside them the bench makes the model's block runs at its corner and converts the same inputs with the model, without comparator noise because the transient has none. | monotonic, line_dev_lsb, power_uw, top_min_v, top_max_v, cm_step_mv, model_dev_lsb, idle_power_uw, idle_vdd_nw, idle_vref_nw, idle_vcm_nw, idle_vaq_nw |
 | model | The model's block runs at the corner (below), then the model in Verilator: 500 mismatch draws at the kit's unit sigma, a 4096-point coherent sine at 2039/4096 of the sample rate and -0.5 dBFS, and the switching energy over all 1024 codes | dnl_mid_rms_lsb, sndr_db, alpha, comp_offset_mv, comp_noise_mv, settle_residual, energy_cvref2, energy_reset_cvref2 |
-| sample | The front end with the comparator (held in reset, CLK low) and the drivers as load samples 33 levels in a far-apart order, at a 500 ns step ceiling (note on the sample bench's cost); the largest drain-source, gate-source and gate-drain voltage over every device of both bootstraps | line_dev_lsb, vds_max_v, vgs_max_v, vgd_max_v |
+| sample | The front end with the comparator (held in reset, CLK low) as load, and every bottom plate held at its reset level through 500 ohm in place of its still driver, samples 33 levels in a far-apart order, at a 500 ns step ceiling (note on the sample bench's cost); the largest drain-source, gate-source and gate-drain voltage over every device of both bootstraps | line_dev_lsb, vds_max_v, vgs_max_v, vgd_max_v |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
 | frames | Six whole-circuit conversions back to back in one process after a reset of half a cycle, inputs -0.95, +0.95, +0.95, -0.95, +1.05 and -1.05 FS. Each input moves to the next frame's level with a 50 ns edge in the high half of the D5 comparison, after the comparator has decided. Each code is read from DOUT 0.3 us after DONE rises. Frame 3 is compared with frame 2 and frame 4 with frame 1 (equal inputs after different histories) by their codes, by the held value just before D9 and by the residue just before D0, and frames 5 and 6 must give 1023 and 0. The step of the held value at each input move is the input's coupling through the switch while it is off. | code1 to code6, history_lsb, held_history_lsb, residue_history_lsb, input_move_lsb, over_range_errors, top_min_v, top_max_v |
 | comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, first within plus and minus 5 mV and, when the trip lies outside, within 50 mV on its side (note on the comparator trip search's cost); then the decision time at 0.6 mV of overdrive, and the hand-over: the time from the clock edge to the last moment before regeneration at which the latch's differential output overtakes the first stage's (note on the comparator noise window) | offset_mv, decision_ns, handover_ns |
@@ -213,11 +237,12 @@ comparator), and the bench prints the repeat.
 
 Benches feed the references through 100 ohm, the supply through 10 ohm, the
 inputs through 200 ohm and the clock through 50 ohm, with 2 ns edges. Power
-is the average delivered by VDD, VREF, VCM and VAQ over one frame, from just
-before SMP rises to just after the plates return to reset, and a source that
-absorbs energy on average counts as zero. The idle power is the same average
-over cycles 5 to 15 of the reset that precedes each conversion, for each source
-and in total, and the convert bench prints its mean over the inputs.
+is the average delivered by VDD, VREF, VCM and VAQ over one frame, from 1.2 us
+before SMP rises to just after the plates return to reset, with a source that
+absorbs energy on average counted as zero, and the convert bench prints its
+mean over the eight frames. The idle power is the same average over cycles 5
+to 15 of the reset that begins each run, for each source and in total, and the
+convert bench prints its mean over the two runs.
 
 Planted faults live in `tests/faults/` as patches that `signoff run` applies to
 a copy of the project.
@@ -244,7 +269,9 @@ so CI does not run it. Each bench runs without mismatch samples (the
 comparator's offset sigma at the slow and fast corners is an own row of the
 sign-off instead): comparator (nominal trip, decision time and hand-over),
 drivers, settle, steps, sample, hold, frames, model and convert. The run
-takes about 40 minutes on 8 cores. `doc/crossings.py`, run by the same make
+takes about 40 minutes on 8 cores; the table now committed comes from a run at
+commit 7b9b051, with the same circuits as the sign-off's but before the bench
+changes that trimmed CI's CPU time (note on the CI CPU budget). `doc/crossings.py`, run by the same make
 target, writes `doc/crossings.md` from its output: every figure against its
 limit at each crossing, and the commit and CPU time of the run. A bench that
 fails at a crossing is listed there as failed and is never left out of the
@@ -266,7 +293,7 @@ simulate one block at the bench's corner, with the extracted front end:
 | `.noise` of the comparator's input pair and tail at their evaluation bias, DIP and DIN held at VDD/4 | the input noise, an estimate: the white input density times the square root of one over twice the integration time, which is the hand-over measured by the trip search at the same corner |
 | The steps deck | alpha and each group's capacitance on each side, from its own moves |
 | The settle deck | the share of the D9 step not settled at the next comparison |
-| The sampler deck (`benches/sampler.sp`, typed out by `gen_sampler.py`) | the cubic of the held value against nine input levels, and the droop, with the plates held in each level's final state from D9 to D0 |
+| The sampler deck (`benches/sampler.sp`, typed out by `gen_sampler.py`) | the cubic of the held value against nine input levels, and the droop, with the plates held in each level's final state from D9 to D0; each bottom plate follows its level from a source through 500 ohm instead of its driver |
 
 The unit sigma is read from the kit's mismatch library (subcircuit
 `cap_cmim` of `capacitors_mod_mismatch.lib`, which draws 1 % and scales it by

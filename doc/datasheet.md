@@ -50,48 +50,98 @@ Figures come from three kinds of run, and each is labelled. Extracted means
 the drawn front end (both bootstraps and both arrays, capacitance only) with
 the comparator and the drivers from their schematics with estimated wire
 loads. Schematic means the block's schematic alone. Model means the
-real-number model with its parameters from block runs at the same corner. Every
-figure below was printed by `signoff run signoff/botaq.toml` in the clean-clone
-`.ci/run` named in the README's results, at the typical (tt, 1.2 V, 27 C),
-slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C,
-best-case passives) corners.
+real-number model with its parameters from block runs at the same corner.
+Every figure below was printed by `signoff run signoff/botaq.toml` and
+`signoff run signoff/frontend.toml` in the clean-clone `.ci/run` at commit
+d7565c4 named in the README's results, at the typical (tt, 1.2 V, 27 C), slow
+(ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case
+passives) corners. A chip is sized from its worst corner, so every figure is
+given at all three where its bench runs there.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 bits | | | | |
 | Sample rate (clock 320 kHz) | | 20 kS/s | | | | |
-| SNDR, -0.5 dBFS sine at 2039/4096 of the sample rate, 4096 points | at least 57 dB (stretch 59 dB) | 59.91 dB | 59.61 dB | 59.76 dB | model | model |
+| Input range, differential (plus and minus alpha VREF) | | +-0.984 VREF | +-0.986 VREF | +-0.983 VREF | extracted | steps |
+| SNDR, -0.5 dBFS sine at 2039/4096 of the sample rate, 4096 points | at least 57 dB (stretch 59 dB) | 60.51 dB | 60.21 dB | 60.27 dB | model | model |
 | RMS mid-scale DNL, 500 mismatch draws at 0.25 % unit sigma | at most 0.25 LSB | 0.086 LSB | 0.085 LSB | 0.086 LSB | model | model |
-| Largest code difference, model against transistors, eight DC inputs | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and extracted | convert |
+| Largest code difference, model against transistors, eight DC inputs | at most 1 LSB | 1 LSB (2 of 8 inputs) | 0 LSB | 1 LSB (3 of 8 inputs) | model and extracted | convert |
 | Eight DC inputs from -0.95 to +0.95 FS: monotonic | monotonic | yes | yes | yes | extracted | convert |
 | Eight DC inputs: largest distance from the fitted line | at most 3 LSB | 0 LSB | 0 LSB | 0.43 LSB | extracted | convert |
-| Held value against a straight line, 33 levels | at most 0.5 LSB | 0.012 LSB | 0.020 LSB | 0.043 LSB | extracted | sample |
-| Hold droop over one conversion, rail inputs | at most 1 LSB | | | 0.34 LSB | extracted | hold |
-| Comparator offset sigma, 40 samples, at VCM - VREF/32, VCM and VCM + VREF/32 | at most 3 mV (stretch 2 mV) | 1.28, 1.26, 1.24 mV | | | schematic | comparator |
-| Comparator decision time at 0.6 mV overdrive, 120 runs | | 19.8 to 25.6 ns | | | schematic | comparator |
-| Comparator nominal offset | | -0.024 mV | +0.024 mV | -0.024 mV | schematic | model (block run) |
-| Comparator input noise (estimate from .noise) | | 0.45 mV RMS | 0.44 mV RMS | 0.46 mV RMS | schematic, estimate | model (block run) |
-| Comparator common-mode move at D1 and D0 from D9 | at most 33.75 mV (own) | 4.0 mV | 3.4 mV | 4.5 mV | extracted | convert |
-| Power from VDD, VREF, VCM and VAQ, sequencer excluded | at most 0.5 uW | 0.139 uW | 0.105 uW | 0.53 uW | extracted | convert |
+| Held value against a straight line, 33 levels | at most 0.5 LSB | 0.013 LSB | 0.021 LSB | 0.040 LSB | extracted | sample |
+| Hold droop over one conversion, rail inputs | at most 1 LSB (own budget 0.5 LSB) | | | 0.35 LSB | extracted | hold |
+| Consecutive frames: code difference of equal inputs after different histories | at most 1 LSB (own) | 0 LSB | 0 LSB | 0 LSB | extracted | frames |
+| Consecutive frames: +1.05 FS gives 1023 and -1.05 FS gives 0 | 0 misses (own) | 0 | 0 | 0 | extracted | frames |
+| Comparator offset sigma, 40 samples, at VCM - VREF/32 and VCM (and VCM + VREF/32 at typical) | at most 3 mV (stretch 2 mV at typical) | 1.40, 1.37, 1.34 mV | 1.34, 1.31 mV | 1.73, 1.54 mV | schematic | comparator |
+| Comparator decision time at 0.6 mV overdrive, every mismatch sample | | 20.0 to 25.7 ns | 26.8 to 33.0 ns | 19.2 to 21.4 ns | schematic | comparator |
+| Comparator hand-over from the clock edge to the latch, nominal | | 19.1 ns | 26.4 ns | 16.7 ns | schematic | model (block run) |
+| Comparator nominal offset | | -0.020 mV | -0.020 mV | -0.020 mV | schematic | model (block run) |
+| Comparator input noise (estimate from .noise over the hand-over) | | 0.344 mV RMS | 0.336 mV RMS | 0.361 mV RMS | schematic, estimate | model (block run) |
+| Comparator common-mode move at D1 and D0 from D9 | at most 33.75 mV (own) | 4.0 mV | 3.5 mV | 4.4 mV | extracted | convert |
+| Power from VDD, VREF, VCM and VAQ, converting, sequencer excluded | at most 0.5 uW at typical; own at most 0.35 uW at fast | 0.138 uW | 0.107 uW | 0.320 uW | extracted | convert |
+| Idle power in reset, sequencer excluded | | 0.0048 uW | 0.0008 uW | 0.142 uW | extracted | convert |
+| Sequencer power over whole conversions, at the kit's typical Liberty and the flow's slow and fast corners | | 5.34 uW | 4.91 uW | 6.71 uW | routed sequencer | flow |
 | Top-plate ratio alpha | | 0.984 | 0.986 | 0.983 | extracted | steps |
 | Largest switching-table step error | at most 0.25 LSB (own) | 0.047 LSB | 0.040 LSB | 0.080 LSB | extracted | steps |
 | DAC settling residual after the D9 step | at most 0.25 LSB (own) | 0.048 LSB | 0.044 LSB | 0.060 LSB | extracted | settle |
-| Largest charge from one reference to another through a plate | at most 1 fC (own) | 0.047 fC | 0.002 fC | 0.044 fC | extracted | steps |
-| Steady reference current of a driver, every select high | at most 100 nA (own) | 0.07 nA | 0.04 nA | 2.6 nA | schematic | drivers |
-| Largest bootstrap device voltage (gate-source) | at most VDD (own rule) | 1.236 V | 1.112 V | 1.362 V | extracted | sample |
+| Largest charge from one reference to another through a plate | at most 1 fC (own) | 0.034 fC | 0.001 fC | 0.047 fC | extracted | steps |
+| Steady reference current of a driver, every select high; every select low | at most 100 nA each (own) | 0.031; 0.098 nA | 0.087; 0.003 nA | 1.21; 3.72 nA | schematic | drivers |
+| Largest bootstrap device voltage: drain-source; gate-source; gate-drain | at most 1.5 V each (own, the kit's stated maximum) | 1.292; 1.240; 1.240 V | 1.245; 1.115; 1.114 V | 1.366; 1.366; 1.365 V | extracted | sample |
 | Average switching energy without and with the plate reset | | -5.12 and 58.76 C VREF^2 | -5.15 and 58.73 | -5.08 and 58.80 | model | model |
 | Front end: DRC errors, LVS | 0, match | 0, match | | | layout | frontend.toml |
-| Front-end area | | 201.1 um by 86.2 um (0.0173 mm2) | | | layout | |
+| Front-end area | | 201.5 um by 87.1 um (0.0176 mm2) | | | layout | |
 | Sequencer: cells, cell area | | 862 cells, 12,378 um2 | | | flow | flow |
 | Sequencer: routing and timing violations | 0 | 0 | | | flow | flow |
 | Sequencer: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.287 ns (slow Liberty) | 0.122 ns (fast Liberty) | flow | flow |
 | Sequencer bench against the model, failed checks; reset test, unknown outputs | 0; 0 | 0; 0 | | | logic | logic, logic_reset |
 
-The power at the fast corner is above the typical limit, which the
-specification sets at the typical corner only. Leakage sets it at 70 C.
-The bootstrap devices see up to 34 to 42 mV above VDD for a few nanoseconds at
-the logic edges. That departure from the design's rule is listed as open in
-`signoff/pending`.
+The input range follows from alpha, the share of each top plate's
+capacitance that the bottom plates switch: the codes spread by 1/alpha (about
+1.016), so full scale (code 0 to 1023) is reached at plus and minus alpha
+VREF. The model's codes agree with the transistors to exactly the bound of
+1 LSB at two of the eight inputs at typical and three at fast, so that row
+has no margin left; every other row does.
+
+The power at the fast corner is set by leakage at 70 C: 0.142 uW of the
+0.320 uW flows while the converter idles. The specification budgets power at
+the typical corner only; the design holds its own budget of 0.35 uW at fast.
+With the model's SNDR at each corner and half the sample rate as the
+bandwidth, the Schreier figure of merit SNDR + 10 log10((fs/2)/P) is
+169.1 dB at typical, 169.9 dB at slow and 165.2 dB at fast for the analog
+core alone, and 153.1, 153.2 and 151.8 dB with the sequencer's power from
+the flow (at the Liberty corner that matches each).
+
+## Consecutive frames and the crossings
+
+The frames bench converts six frames back to back in one run: -0.95, +0.95,
++0.95, -0.95, +1.05 and -1.05 FS. Equal inputs after different histories give
+equal codes at every corner (18, 1005, 1005, 18 at typical and slow; 17,
+1006, 1006, 17 at fast), with held values within 0.001 LSB and residues
+before D0 within 0.012 LSB of each other, and the over-range frames give 1023
+and 0. The convert bench converts its eight inputs the same way, in two runs
+of four frames after a reset of 17 cycles.
+
+`make crossings` runs the benches without mismatch at eight more corners:
+ss at 1.32 V and 0 C and at 1.08 V and 70 C, ff at 1.08 V and 70 C and at
+1.32 V and 0 C, ss with best-case and ff with worst-case passives, and sf and
+fs at 1.2 V and 27 C (`doc/crossings.md`, run at commit 7b9b051 before the
+bench changes that trimmed CI's CPU time; the circuits are the same). Every
+row was met at every crossing. The figures closest to their limits there
+were:
+
+| Figure | Limit | Worst crossing | Value |
+|---|---|---|---|
+| Largest bootstrap drain-source voltage | at most 1.5 V | ss, 1.32 V, 0 C | 1.484 V |
+| Power, converting | at most 0.35 uW (own, fast) | ff, 1.32 V, 70 C, worst-case passives | 0.338 uW |
+| SNDR (model) | at least 59 dB (stretch) | ff, 1.08 V, 70 C | 59.68 dB |
+| Hold droop | at most 0.5 LSB (own budget) | ff, 1.08 V, 70 C | 0.351 LSB |
+| Model against transistors | at most 1 LSB | five of the eight | 1 LSB |
+
+The bootstrap's 1.484 V lies on the long pull-down of its slow inverter, whose
+floating stack node is pulled below VSS by the wiring of a neighbouring net
+at one logic edge (note on the bootstrap stack node); it is the smallest
+margin of any row. The comparator decides in 16.9 to 33.3 ns at the
+crossings, far inside the 1.56 us before the sequencer registers a decision.
 
 ## Changes from the published 0.6 V design
 
@@ -111,9 +161,10 @@ sections 2 and 4, ported to this process with these changes.
 - The comparator common mode moves in the last two cycles, where one dummy on
   one side moves at a time. The specification allows up to VREF/32 (33.75 mV
   at the lowest VREF). The Vaq steps alone move it by at most 3 VREF/1024
-  (3.5 mV at 1.2 V), and the convert bench measures 3.4 to 4.5 mV at D1 and D0
-  against its value at D9, leakage included. The comparator's offset is held
-  at VCM and at VCM plus and minus VREF/32, and agrees within 0.04 mV.
+  (3.5 mV at 1.2 V), and the convert bench measures 3.5 to 4.5 mV at D1 and D0
+  against its value at D9, leakage included. The comparator's offset sigma is
+  held at VCM and at VCM plus and minus VREF/32, and differs by at most
+  0.07 mV between them at the typical corner.
 
 ## Switching energy
 
@@ -141,6 +192,21 @@ overtakes the first stage's; the shorter of the two is taken. The estimate
 leaves out the latch's own noise and assumes a white density, and it enters
 the model's SNDR run and no transistor figure.
 
+| Corner | Density at 1 MHz | Hand-over T | Noise, estimate |
+|---|---|---|---|
+| Typical | 67.2 nV/sqrt(Hz) | 19.1 ns | 0.344 mV RMS |
+| Slow | 77.3 nV/sqrt(Hz) | 26.4 ns | 0.336 mV RMS |
+| Fast | 65.9 nV/sqrt(Hz) | 16.7 ns | 0.361 mV RMS |
+
+The figures are the model bench's block runs (schematic comparator). The
+project has run no transient with injected noise sources. The design review
+of the corners (case R17) reports such a reading on a copy of an earlier
+comparator at the typical corner: 0.43 mV RMS with the pair, latch and reset
+devices noisy and 0.51 mV with the input pair alone, above this estimate, and
+an SNDR below 57 dB at the slow corner only from 0.81 mV. The estimate may
+therefore read low, by a factor of up to about 1.5, while 0.81 mV is 2.4
+times the estimate at slow; the SNDR row keeps 3.2 dB of margin there.
+
 ## Stability and start-up
 
 BOTAQ has no feedback amplifier and no self-biased block. The comparator is
@@ -151,7 +217,9 @@ applies.
 ## Plots
 
 The plots are drawn by `doc/plots.py` from the model bench at the slow corner
-and the convert bench at the typical corner (`make plots`).
+and the convert bench at the typical corner (`make plots`, run after the CI at
+commit d7565c4 on the same circuits and benches; its model bench gave the
+CI's 60.21 dB and its convert bench the CI's eight codes).
 
 ![Output spectrum of the model at the slow corner](spectrum.png)
 
