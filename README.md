@@ -31,8 +31,10 @@ VINN ->| bootstrap |-- TOPN -- array N: M 32 16 8 4 2 1 1, L the same |
 
 Every figure below was printed by the whole `signoff run signoff/botaq.toml`
 and `signoff run signoff/frontend.toml` at the end of one `.ci/run` on a clean
-clone at commit d7565c4, made on 2026-12-25 with an empty HOME. Both
-configurations ended `SIGNOFF PASS`. The front end (both bootstraps and both
+clone at commit 9eaabe9, made on 2026-12-25 with an empty HOME. Both
+configurations ended `SIGNOFF PASS`. The run before it, at commit d7565c4
+(the same circuits and decks; the commits between share one helper of two
+benches and write documents), printed every figure equal. The front end (both bootstraps and both
 arrays) is drawn, and every bench that holds it simulates its extracted layout
 (capacitance only). The comparator and the drivers are simulated from their
 schematics with estimated wire loads, which is why signoff labels the rows of
@@ -126,9 +128,9 @@ the top level raise the step error to 2.00 to 2.05 LSB. D1 inverted in the Vaq
 truth table gives 1,564 failed checks in the sequencer bench. One M6 unit
 wired to M5 in the layout script fails LVS.
 
-The whole `.ci/run` took 27.6 minutes of wall time on 8 cores and
-133.4 minutes of CPU time (the limit is 150), so a 2-core machine needs about
-67 minutes. Its largest shares are the convert bench (two runs of four frames
+The whole `.ci/run` took 26.1 minutes of wall time on 8 cores and
+127.2 minutes of CPU time (the limit is 150), so a 2-core machine needs about
+64 minutes; the run at d7565c4 took 27.6 and 133.4 minutes. Its largest shares are the convert bench (two runs of four frames
 and the model's block runs, about 12 minutes of CPU time a corner), the
 comparator's 400 mismatch searches and the frames bench. The run before it,
 at commit 7bd8870, took 204 CPU-minutes; the notes on the sample bench's

@@ -53,7 +53,7 @@ loads. Schematic means the block's schematic alone. Model means the
 real-number model with its parameters from block runs at the same corner.
 Every figure below was printed by `signoff run signoff/botaq.toml` and
 `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` at commit
-d7565c4 named in the README's results, at the typical (tt, 1.2 V, 27 C), slow
+9eaabe9 named in the README's results (and equally at d7565c4), at the typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case
 passives) corners. A chip is sized from its worst corner, so every figure is
 given at all three where its bench runs there.

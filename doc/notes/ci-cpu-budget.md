@@ -24,7 +24,9 @@ point.
 The notes on the sample bench's cost, the comparator trip search's cost and
 the convert bench's first conversion give the details. The next clean-clone
 `.ci/run`, at commit d7565c4, took 133.4 CPU-minutes and 27.6 minutes of wall
-time, and both configurations ended SIGNOFF PASS.
+time, and both configurations ended SIGNOFF PASS; the one after it, at
+9eaabe9 with the same benches, took 127.2 CPU-minutes and 26.1 minutes and
+printed the same figures.
 
 A 10 ns step ceiling in the settle deck, tried as well, moved the settling
 residual by up to 0.004 LSB at the fast corner (0.0634 against 0.0596 LSB),
