@@ -14,7 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = pathlib.Path("crossings/crossings.toml")
 
 # Benches in the order they run, each with its signoff sim jobs on eight cores and its extra
-# options. convert runs nine ngspice processes a corner and model five, so they take fewer jobs.
+# options. model runs five ngspice processes a corner, and convert two long ones beside the
+# model's five short block runs, so they take fewer jobs.
 BENCHES = (
     ("comparator", 8, ["--at", "dcm=0.0"]),
     ("drivers", 8, []),
@@ -24,7 +25,7 @@ BENCHES = (
     ("hold", 4, []),
     ("frames", 8, []),
     ("model", 2, []),
-    ("convert", 1, []),
+    ("convert", 4, []),
 )
 
 
