@@ -271,9 +271,9 @@ so CI does not run it. Each bench runs without mismatch samples (the
 comparator's offset sigma at the slow and fast corners is an own row of the
 sign-off instead): comparator (nominal trip, decision time and hand-over),
 drivers, settle, steps, sample, hold, frames, model and convert. The run
-takes about 40 minutes on 8 cores; the table now committed comes from a run at
-commit 7b9b051, with the same circuits as the sign-off's but before the bench
-changes that trimmed CI's CPU time (note on the CI CPU budget). `doc/crossings.py`, run by the same make
+took 67 minutes of wall time and 218 CPU-minutes on 8 cores at commit c9512bc,
+whose table is committed; its convert runs went one corner at a time, and the
+make target now runs four at once. `doc/crossings.py`, run by the same make
 target, writes `doc/crossings.md` from its output: every figure against its
 limit at each crossing, and the commit and CPU time of the run. A bench that
 fails at a crossing is listed there as failed and is never left out of the

@@ -124,15 +124,14 @@ of four frames after a reset of 17 cycles.
 `make crossings` runs the benches without mismatch at eight more corners:
 ss at 1.32 V and 0 C and at 1.08 V and 70 C, ff at 1.08 V and 70 C and at
 1.32 V and 0 C, ss with best-case and ff with worst-case passives, and sf and
-fs at 1.2 V and 27 C (`doc/crossings.md`, run at commit 7b9b051 before the
-bench changes that trimmed CI's CPU time; the circuits are the same). Every
-row was met at every crossing. The figures closest to their limits there
+fs at 1.2 V and 27 C (`doc/crossings.md`, run at commit c9512bc with the
+sign-off's circuits and benches). Every row was met at every crossing. The figures closest to their limits there
 were:
 
 | Figure | Limit | Worst crossing | Value |
 |---|---|---|---|
 | Largest bootstrap drain-source voltage | at most 1.5 V | ss, 1.32 V, 0 C | 1.484 V |
-| Power, converting | at most 0.35 uW (own, fast) | ff, 1.32 V, 70 C, worst-case passives | 0.338 uW |
+| Power, converting | at most 0.35 uW (own, fast) | ff, 1.32 V, 70 C, worst-case passives | 0.333 uW |
 | SNDR (model) | at least 59 dB (stretch) | ff, 1.08 V, 70 C | 59.68 dB |
 | Hold droop | at most 0.5 LSB (own budget) | ff, 1.08 V, 70 C | 0.351 LSB |
 | Model against transistors | at most 1 LSB | five of the eight | 1 LSB |
