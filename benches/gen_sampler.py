@@ -76,7 +76,7 @@ def plate_sources(states):
         if pairs is None:
             lines += [f"V{net} {net}_src 0 {points[0][1]}", f"R{net} {net}_src {net} {PLATE_OHMS}"]
         else:
-            lines += source(net, net, pairs)[:-1] + [f"R{net} {net}_src {net} {PLATE_OHMS}"]
+            lines += source(net, net, pairs, ohms=PLATE_OHMS)
     return lines
 
 

@@ -132,7 +132,7 @@ def pwl_points(points):
     return pairs if len(pairs) > 1 else None
 
 
-def source(name, net, pairs, width=96):
+def source(name, net, pairs, width=96, ohms=SOURCE_OHMS):
     """A voltage source through its source resistance, wrapped to a readable width."""
     lines = []
     line = f"V{name} {net}_src 0 pwl("
@@ -142,7 +142,7 @@ def source(name, net, pairs, width=96):
             line = "+"
         line += f" {pair}"
     lines.append(line + " )")
-    lines.append(f"R{name} {net}_src {net} {SOURCE_OHMS}")
+    lines.append(f"R{name} {net}_src {net} {ohms}")
     return lines
 
 
