@@ -4,7 +4,13 @@
 import pathlib
 
 PERIOD = 3.125e-6
+# Bench clock edges
 EDGE = 2e-9
+# The routed sequencer drives every select and SMP from sg13g2_buf_1 into about 30 fF, a
+# transition of 0.084 ns rising and 0.068 ns falling between 20 and 80 % at the fast
+# Liberty, so the sources ramp over the whole swing as the top level's bridges do
+RISE = 0.14e-9
+FALL = 0.114e-9
 SOURCE_OHMS = 50
 FRAME_CYCLES = 16
 FIRST_FRAME = 1
@@ -122,12 +128,14 @@ def switch_currents():
 
 
 def pwl_points(points):
-    """PWL time-value pairs with an edge at each change, or None for a constant."""
+    """PWL time-value pairs of a logic level with the boundary's edge at each change, or None for
+    a constant. A change to "0" falls, any other rises."""
     pairs = [f"0 {points[0][1]}"]
     value = points[0][1]
     for moment, level in points[1:]:
         if level != value:
-            pairs.append(f"{moment * 1e6:.6f}u {value} {(moment + EDGE) * 1e6:.6f}u {level}")
+            edge = FALL if level == "0" else RISE
+            pairs.append(f"{moment * 1e6:.6f}u {value} {(moment + edge) * 1e6:.6f}u {level}")
             value = level
     return pairs if len(pairs) > 1 else None
 
@@ -181,9 +189,9 @@ def preamble(title, generator):
 
 
 def smp_source(smp):
-    """SMP high over each (rise, fall) pair, with real edges."""
-    return source("smp", "smp", ["0 0"] + [f"{rise * 1e6:.6f}u 0 {(rise + EDGE) * 1e6:.6f}u {{vdd}} "
-                                           f"{fall * 1e6:.6f}u {{vdd}} {(fall + EDGE) * 1e6:.6f}u 0"
+    """SMP high over each (rise, fall) pair, with the boundary's edges."""
+    return source("smp", "smp", ["0 0"] + [f"{rise * 1e6:.6f}u 0 {(rise + RISE) * 1e6:.6f}u {{vdd}} "
+                                           f"{fall * 1e6:.6f}u {{vdd}} {(fall + FALL) * 1e6:.6f}u 0"
                                            for rise, fall in smp])
 
 

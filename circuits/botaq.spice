@@ -99,6 +99,10 @@ AOUT [dSMP dEN dDONE dDOUT9 dDOUT8 dDOUT7 dDOUT6 dDOUT5 dDOUT4 dDOUT3 dDOUT2 dDO
 * One threshold for both levels: between two thresholds the bridge gives X,
 * and Icarus takes 0-X-1 as two rising clock edges.
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+* Every output of the routed sequencer is driven by sg13g2_buf_1 into about 30 fF. Its fast
+* Liberty gives 0.084 ns rising and 0.068 ns falling between 20 and 80 % there (0.130 and
+* 0.099 ns typical, 0.201 and 0.164 ns slow). The bridge ramps over the whole swing, so it
+* takes the fast figures over 0.6 at every corner, the edge that couples most.
+.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.14n t_fall=0.114n
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/botaq_seq.vvp"]
 .ends botaq
