@@ -4,7 +4,7 @@
 import pathlib
 
 from gen_steps import BITS, EDGE, PERIOD, PLATES, RESET, SIDES, PARTS, instances, move, preamble
-from gen_steps import pwl_points, smp_source, source
+from gen_steps import select_sources, smp_source, source
 
 FRAME = 16 * PERIOD
 FIRST_FRAME = 1e-6
@@ -21,13 +21,6 @@ START_AT = 1.5 * PERIOD
 END_AT = 9.5 * PERIOD
 RESET_AT = 10 * PERIOD
 INPUT_AT = 10.5 * PERIOD + 0.2e-6
-
-
-# Each bottom plate follows its level through a resistor instead of its driver: the sample
-# bench's held levels moved by at most 0.0017 LSB when its drivers gave way to 500 ohm
-# (note on the sample bench's cost), and the drivers were most of this deck's CPU time.
-PLATE_LEVELS = {"R": "{vdd}", "C": "{vdd/2}", "A": "{vdd/4}", "G": "0"}
-PLATE_OHMS = 500
 
 
 def code(level):
@@ -65,21 +58,6 @@ def schedule():
     return states, smp, inputs, records, stop
 
 
-def plate_sources(states):
-    """One source a bottom plate, at the reference of the plate's level in each state, through
-    PLATE_OHMS."""
-    lines = []
-    for key in states[0][1]:
-        net = f"b{key.lower()}"
-        points = [(moment, PLATE_LEVELS[levels[key]]) for moment, levels in states]
-        pairs = pwl_points(points)
-        if pairs is None:
-            lines += [f"V{net} {net}_src 0 {points[0][1]}", f"R{net} {net}_src {net} {PLATE_OHMS}"]
-        else:
-            lines += source(net, net, pairs, ohms=PLATE_OHMS)
-    return lines
-
-
 def deck():
     states, smp, inputs, records, stop = schedule()
     lines = preamble("BOTAQ sampler polynomial and droop", "gen_sampler.py")
@@ -106,10 +84,10 @@ def deck():
         "Ven en_src 0 0",
         "Ren en_src en 1k",
         "",
-        "* Bottom plates: reset, then the final state of the level's own conversion from D9 on",
+        "* Driver selects: reset, then the final state of the level's own conversion from D9 on",
     ]
-    lines += plate_sources(states)
-    lines += instances(drivers=False) + [
+    lines += select_sources(states)
+    lines += instances() + [
         "",
         ".control",
         "save v(inp) v(inn) v(topp) v(topn)",

@@ -42,26 +42,20 @@ def test_schedule_order():
     assert deck.count("levels.txt") == len(gen_sampler.LEVELS)
 
 
-def test_plates_follow_their_levels_without_drivers():
+def test_drivers_move_the_plates():
+    print("the top level's drivers hold the plates, their selects follow each level")
     deck = gen_sampler.deck()
-    assert "botaq_drivers" not in deck
     lines = deck.splitlines()
-    # Every one of the 28 bottom plates has its own source and resistor
-    for side in "pn":
-        for part in "ml":
-            for plate in range(7):
-                net = f"b{side}{part}{plate}"
-                assert f"R{net} {net}_src {net} {gen_sampler.PLATE_OHMS}" in lines
-    # In reset an M plate sits at VSS and an L plate at VREF
-    first = {line.split()[0]: line for line in lines if line.startswith("Vb")}
-    assert " 0 pwl( 0 0 " in first["Vbpm6"]
-    assert " 0 pwl( 0 {vdd} " in first["Vbpl6"]
+    assert any(line.startswith("XDRV ") for line in lines)
+    assert not any(line.startswith("Vb") for line in lines)
 
+    # In reset the GND select of an M plate and the REF select of an L plate are high
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    assert sources["Vpm6g"].split(" 0 ", 1)[1].startswith("pwl( 0 {vdd} ")
+    assert sources["Vpm6r"].split(" 0 ", 1)[1].startswith("pwl( 0 0 ")
+    assert sources["Vpl6r"].split(" 0 ", 1)[1].startswith("pwl( 0 {vdd} ")
 
-def test_plate_sources_reach_every_reference():
-    states = [(0.0, {"PM0": "G"}), (1e-6, {"PM0": "A"}), (2e-6, {"PM0": "C"}), (3e-6, {"PM0": "R"})]
-    text = "\n".join(gen_sampler.plate_sources(states))
-    assert "0 0 1.000000u 0 1.002000u {vdd/4}" in text
-    assert "2.000000u {vdd/4} 2.002000u {vdd/2}" in text
-    assert "3.000000u {vdd/2} 3.002000u {vdd}" in text
-    assert gen_sampler.plate_sources([(0.0, {"NL3": "R"})]) == ["Vbnl3 bnl3_src 0 {vdd}", "Rbnl3 bnl3_src bnl3 500"]
+    # Every select moves with the boundary's edges, a rise of 0.14 ns and a fall of 0.114 ns
+    text = " ".join(line.lstrip("+") for line in lines[lines.index(sources["Vpm6g"]):][:3])
+    assert "21.312500u {vdd} 21.312614u 0 " in text
+    assert "49.437500u 0 49.437640u {vdd} " in text
