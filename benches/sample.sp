@@ -1,8 +1,10 @@
-* BOTAQ sample bench: 33 held levels across full scale, the comparator as load
+* BOTAQ sample bench: 33 held levels across full scale, the comparator and the drivers as load
 .include ../circuits/frontend.spice
 .include ../circuits/bootstrap.spice
 .include ../circuits/cdac.spice
 .include ../circuits/comparator.spice
+.include ../circuits/bpdrv.spice
+.include ../circuits/botaq.spice
 
 * Supply and references through their source resistance
 Vvdd vdd_src 0 {vdd}
@@ -44,9 +46,10 @@ Vinn inn_src 0 PWL(
 + 1471.76u {vdd*0.53125} 1521.75u {vdd*0.53125} 1521.76u {vdd*0.03125} 1571.75u {vdd*0.03125} 1571.76u {vdd*0.5} )
 Rinn inn_src inn 200
 
-* Frame timing: SMP high for 5.5 cycles of 3.125 us from 2 us on, one frame each 50 us
-Vsmp smp_src 0 PULSE(0 {vdd} 2u 2n 2n 17.1855u 50u)
-Rsmp smp_src smp 500
+* Frame timing: SMP high for 5.5 cycles of 3.125 us from 2 us on, one frame each 50 us,
+* with the edges of the sequencer's output buffer
+Vsmp smp_src 0 PULSE(0 {vdd} 2u 0.14n 0.114n 17.18736u 50u)
+Rsmp smp_src smp 50
 
 * Comparator held in its reset state as the plates' load
 * CLK stays low, because with EN low the clock gate holds the comparator in reset
@@ -68,38 +71,18 @@ XCMP topp topn clk en outp outn vdd 0 comparator
 Coutp_est outp 0 3f $ estimate: output routing to the sequencer
 Coutn_est outn 0 3f $ estimate: output routing
 
-* Bottom plates held at their reset levels, every M plate at VSS and every L plate at VREF.
-* The drivers stand still through the whole bench, so 500 ohm to each reset level stands in for
-* each driver's closed switch: with the 28 drivers themselves every held level was the same to
-* 0.0013 LSB at the typical corner, at seven times the CPU time (note on the sample bench's cost).
-Rpm6 bpm6 0 500
-Rpm5 bpm5 0 500
-Rpm4 bpm4 0 500
-Rpm3 bpm3 0 500
-Rpm2 bpm2 0 500
-Rpm1 bpm1 0 500
-Rpm0 bpm0 0 500
-Rpl6 bpl6 vref 500
-Rpl5 bpl5 vref 500
-Rpl4 bpl4 vref 500
-Rpl3 bpl3 vref 500
-Rpl2 bpl2 vref 500
-Rpl1 bpl1 vref 500
-Rpl0 bpl0 vref 500
-Rnm6 bnm6 0 500
-Rnm5 bnm5 0 500
-Rnm4 bnm4 0 500
-Rnm3 bnm3 0 500
-Rnm2 bnm2 0 500
-Rnm1 bnm1 0 500
-Rnm0 bnm0 0 500
-Rnl6 bnl6 vref 500
-Rnl5 bnl5 vref 500
-Rnl4 bnl4 vref 500
-Rnl3 bnl3 vref 500
-Rnl2 bnl2 vref 500
-Rnl1 bnl1 vref 500
-Rnl0 bnl0 vref 500
+* Bottom-plate drivers in their reset state, every M plate at VSS and every L plate at VREF
+* The sequencer holds every select still through the bench, the GND select high on the M
+* plates and the REF select high on the L plates, so two still logic levels drive them.
+Vselh selh 0 {vdd}
+Vsell sell 0 0
+XDRV vref vcm vaq vdd 0 bpm6 bpm5 bpm4 bpm3 bpm2 bpm1 bpm0 bpl6 bpl5 bpl4 bpl3 bpl2 bpl1 bpl0
++ bnm6 bnm5 bnm4 bnm3 bnm2 bnm1 bnm0 bnl6 bnl5 bnl4 bnl3 bnl2 bnl1 bnl0
++ sell sell selh sell sell selh sell sell selh sell sell selh sell sell selh sell sell selh sell
++ sell sell selh selh sell sell selh sell sell selh sell sell selh sell sell selh sell sell selh
++ sell sell selh sell sell sell sell selh sell sell selh sell sell selh sell sell selh sell sell
++ selh sell sell selh sell sell sell selh selh sell sell selh sell sell selh sell sell selh sell
++ sell selh sell sell selh sell sell selh sell sell botaq_drivers
 
 .control
 set wr_singlescale
