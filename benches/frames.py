@@ -8,7 +8,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import history  # noqa: E402
 import measure  # noqa: E402
+import stress  # noqa: E402
 import wholechip  # noqa: E402
+from gen_steps import wrap  # noqa: E402
 from wholechip import PERIOD  # noqa: E402
 
 INPUTS = [-0.95, 0.95, 0.95, -0.95, 1.05, -1.05]
@@ -34,6 +36,10 @@ DONE_AT = 15.5 * PERIOD
 READ_DELAY = 0.3e-6
 STOP = FIRST_START + (len(INPUTS) - 1) * FRAME + DONE_AT + 0.5e-6
 BITS = " ".join(f"v(dout{bit})" for bit in range(9, -1, -1))
+CONVERTER = "Xadc inp inn vref vcm vaq clk rst_n dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0 botaq"
+# Blocks whose devices are judged for stress, by instance path
+BLOCKS = {"bootstraps": "xadc.xfe.", "drivers": "xadc.xdrv.", "comparator": "xadc.xcmp."}
+STRESS_LIMIT = 1.5
 
 BODY = """* Differential input through the source resistance, one level a frame
 Vinp inp_src 0 pwl({positive})
@@ -42,14 +48,17 @@ Vinn inn_src 0 pwl({negative})
 Rinn inn_src inn 200
 
 {clock}
-Xadc inp inn vref vcm vaq clk rst_n dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0 botaq
+{converter}
 
 .control
 save v(done) {bits} v(xadc.topp) v(xadc.topn)
+{saves}
 tran {step} {stop:.6e}
 set wr_singlescale
 wrdata codes.txt v(done) {bits}
 wrdata plates.txt v(xadc.topp) v(xadc.topn)
+* Every terminal node of the judged devices, in binary
+{writes}
 .endc
 """
 
@@ -62,6 +71,35 @@ def input_wave(sign):
     """PWL points of one input: each frame's level until the frame before it converts."""
     moments = [frame_start(frame) + MOVE for frame in range(1, len(INPUTS))]
     return wholechip.stepped_input(INPUTS, sign, moments, EDGE)
+
+
+def stress_devices(folder):
+    """Every MOS of the converter, from the cells' netlists and the top level in the run folder."""
+    texts = [pathlib.Path(wholechip.environment("SIGNOFF_NETLIST")).read_text(),
+             (folder / "botaq.spice").read_text()]
+    devices = stress.flatten(stress.subcircuits(texts), CONVERTER)
+    judged = [device for device in devices if device[0].startswith(tuple(BLOCKS.values()))]
+    for block, prefix in BLOCKS.items():
+        if not any(device[0].startswith(prefix) for device in judged):
+            raise ValueError(f"no MOS found in the {block}")
+    return judged
+
+
+def stress_lines(devices):
+    """The save and write lines of every node that the devices need."""
+    vectors = [stress.vector(node) for node in stress.nodes(devices)]
+    saves = "\n".join(wrap("save", vectors))
+    writes = "\n".join(wrap("write stress.raw", vectors))
+    return saves, writes
+
+
+def stress_figures(results):
+    """Print the worst device of each block and figure, and return the largest of each figure."""
+    for block, prefix in BLOCKS.items():
+        for figure in stress.PAIRS:
+            print(f"frames: {block}, largest {figure}: {stress.describe(stress.worst(results, figure, prefix), figure)}",
+                  flush=True)
+    return {figure: stress.worst(results, figure)[3][figure] for figure in stress.PAIRS}
 
 
 def plate_figures(plates, vdd):
@@ -93,8 +131,13 @@ def main():
     # Convert every frame in one run
     print(f"frames: {len(INPUTS)} frames at {corner} in one ngspice run", flush=True)
     clock = wholechip.clock_and_reset(RESET_END)
+    wholechip.prepare_top(base)
+    devices = stress_devices(base)
+    saves, writes = stress_lines(devices)
+    print(f"frames: judging {len(devices)} MOS devices for stress over {len(stress.nodes(devices))} nodes", flush=True)
     step, _ = wholechip.run(base, "frames", lambda step: BODY.format(
-        positive=input_wave(+1), negative=input_wave(-1), clock=clock, bits=BITS, step=step, stop=STOP))
+        positive=input_wave(+1), negative=input_wave(-1), clock=clock, converter=CONVERTER, bits=BITS,
+        saves=saves, writes=writes, step=step, stop=STOP))
     print(f"frames: completed with a {step} step ceiling", flush=True)
 
     # Read the codes and the plates
@@ -122,6 +165,13 @@ def main():
     print(f"over_range_errors = {history.over_range_errors(codes, OVER_RANGE)}")
     print(f"top_min_v = {float(plates[running, 1:].min()):.4f}")
     print(f"top_max_v = {float(plates[running, 1:].max()):.4f}")
+
+    # Judge every device's terminal voltages over the whole run
+    results = stress.device_stress(devices, *stress.read_binary_raw(base / "stress.raw"))
+    largest = stress_figures(results)
+    print(f"frames: {stress.over(results, STRESS_LIMIT)} device terminal pairs above {STRESS_LIMIT} V", flush=True)
+    for figure, value in largest.items():
+        print(f"stress_{figure}_v = {value:.4f}")
 
 
 if __name__ == "__main__":
