@@ -107,11 +107,11 @@ doc/frontend.png: build/layout/frontend.gds layout/picture.py
 
 # One transistor-level conversion at the typical corner
 # signoff sim exits 1 here because a single input leaves the line rows unmeasured,
-# so the target checks for the printed code instead.
+# so the target reads the printed code instead.
 demo: all
 	$(SIGNOFF) sim signoff/botaq.toml convert --corner typical --at input=$(INPUT) > build/demo.log || true
 	grep -v '^row ' build/demo.log
-	grep -q ': code=[0-9]' build/demo.log
+	$(PYTHON) benches/demo.py build/demo.log
 
 unit:
 	$(PYTHON) -m pytest -q tests
