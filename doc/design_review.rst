@@ -8,8 +8,12 @@ A second reading of the plan added case S1. The review of the first landing
 (cases R9 to R14) read the landed netlists and waveforms and worked each case
 with short decks at one corner. The review of the corners, the drawn front end,
 the model and the flow (cases R15 to R19) ran the landed sign-off from a clean
-clone and short decks on copies. The last column names the test or run that
-now covers the case, or says that it is not built yet.
+clone and short decks on copies. The review of the crossings, the leakage
+redesign and the consecutive frames (cases R20 to R24) compared the crossings
+table with a run kept apart and read the changes with short decks on the
+drivers at one corner each, and a whole-circuit run with every node saved. The
+last column names the test or run that now covers the case, or says that it is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +215,67 @@ now covers the case, or says that it is not built yet.
        after different histories.
      - Own rows ``frames_history`` (at most 1 LSB) and ``frames_over_range``
        (codes 1023 and 0) of bench ``frames``, every corner
+   * - R20
+     - The leakage stacks left a floating node under each long NMOS of the
+       drivers' select gates, which a falling select pulled to -0.23 V at ss,
+       1.32 V, 0 C, so the long device saw 1.548 V with 2 ns edges and 1.73 V
+       with 0.2 ns edges. The comparator's latch tail saw 1.94 V at typical and
+       2.31 V at fast as the clock pumped its stack nodes beyond the rails, the
+       CM-gate inverters of the drivers reached 1.76 V with fast edges, and no
+       bench measured any device voltage outside the bootstraps.
+     - Serious
+     - No stack node floats where an edge can pull it beyond a rail, in the
+       drivers, the comparator and the bootstrap. The frames bench saves the
+       terminals of every MOS of the bootstraps, drivers and comparator and
+       prints the largest drain-source, gate-source and gate-drain voltage,
+       and the drivers bench takes each driver kind through the real M and L
+       sequences and prints the same over its devices.
+     - Own rows ``stress_vds``, ``stress_vgs`` and ``stress_vgd`` of bench
+       ``frames`` at every corner, and ``stress_vds_cold``,
+       ``stress_vgs_cold`` and ``stress_vgd_cold`` at the slow corner with
+       1.32 V and 0 C; the drivers bench's stress rows; tests of
+       ``benches/stress.py``
+   * - R21
+     - Every select, SMP, EN, DOUT and DONE left the sequencer through a
+       bridge with 2 ns edges, ten times slower than the kit cell that drives
+       each output, which hid the stack-node coupling and softened the
+       drivers' shoot-through and the bootstrap's edges.
+     - Moderate
+     - Every output of the routed sequencer is driven by ``sg13g2_buf_1``.
+       The bridges ramp over 0.14 ns rising and 0.114 ns falling, its fast
+       Liberty's transition at 30 fF taken over the whole swing, at every
+       corner. The steps, sampler, sample and drivers benches drive their
+       selects and SMP with the same ramps.
+     - Bridge model ``seq_out`` in ``circuits/botaq.spice``; rows ``steps``,
+       ``shoot_through``, ``sample_linear`` and the stress rows at every
+       corner
+   * - R22
+     - The sample bench held the 28 bottom plates through 500 ohm to ideal
+       VSS and VREF, and the model's sampler deck moved them from ideal
+       sources, in place of the drivers.
+     - Moderate
+     - Both hold the top level's drivers, whose selects come from logic
+       levels with the boundary's edges.
+     - Row ``sample_linear`` (both configurations); row ``sndr`` through the
+       model's block runs
+   * - R23
+     - The model's comparator noise, the ``.noise`` density integrated over
+       the measured hand-over (0.344 mV at typical), lies below an
+       injected-noise transient (0.43 mV with the pair, latch and reset,
+       0.51 mV with the pair alone), so the SNDR margin it gives is about
+       20 % optimistic in noise.
+     - Moderate
+     - A seeded transient with noise currents sized from ``.noise`` gives a
+       second estimate, and an own row holds the SNDR with the larger.
+     - Not built yet
+   * - R24
+     - The routed sequencer draws 5.34 uW at the kit's typical Liberty over
+       whole conversions, 39 times the analog core, because every falling
+       edge clocks about 115 flops that change at most twice a frame.
+     - Moderate
+     - Clock gating with the kit's integrated clock gate, fewer registers
+       where the drivers' decode allows, and an own row on the flow's power.
+     - Not built yet
    * - Notes
      - The review of the corners listed three points for the datasheet: the
        model's codes agree with the transistors to exactly 1 LSB, the bound,
@@ -223,3 +288,13 @@ now covers the case, or says that it is not built yet.
        model's agreement with its margin, and the wiring share.
      - Row ``model_agreement`` (``convert.model_dev_lsb``); ``model.alpha``
        and ``steps.alpha`` at every corner; the datasheet's input range
+   * - Notes
+     - The review of the crossings noted that ``signoff/pending`` was empty
+       though the foreground calibration that the specification names as
+       later work is not built, and that ``make demo INPUT=0.3`` printed
+       ``code=667`` and then failed, because its check looked for the code
+       right after the bench's name.
+     - Minor
+     - ``signoff/pending`` lists ``calibration``. The demonstration reads
+       the code wherever the convert bench prints it on its line.
+     - ``signoff/pending``; ``tests/test_demo.py``
