@@ -214,9 +214,9 @@ top-level instance still lists the 99 output nodes as one vector.
 |---|---|---|
 | convert | Eight inputs from -0.95 to +0.95 FS in two whole-circuit runs side by side, one ngspice process with one thread each. Each run is a reset of 17 cycles and then four frames back to back, the first at +0.95 or -0.95 FS, where a boost capacitor drained in reset would spoil the code first; each next input is set 1 us before SMP rises, after the plates have returned to reset (note on the convert bench's first conversion). The comparator common mode is read just before the D9, D1 and D0 comparisons, and each frame's power and top-plate range over its own window. Beside them the bench makes the model's block runs at its corner and converts the same inputs with the model, without comparator noise because the transient has none. | monotonic, line_dev_lsb, power_uw, top_min_v, top_max_v, cm_step_mv, model_dev_lsb, idle_power_uw, idle_vdd_nw, idle_vref_nw, idle_vcm_nw, idle_vaq_nw |
 | model | The model's block runs at the corner (below), then the model in Verilator: 500 mismatch draws at the kit's unit sigma, a 4096-point coherent sine at 2039/4096 of the sample rate and -0.5 dBFS, and the switching energy over all 1024 codes | dnl_mid_rms_lsb, sndr_db, alpha, comp_offset_mv, comp_noise_mv, settle_residual, energy_cvref2, energy_reset_cvref2 |
-| sample | The front end with the comparator (held in reset, CLK low) as load, and every bottom plate held at its reset level through 500 ohm in place of its still driver, samples 33 levels in a far-apart order, at a 500 ns step ceiling (note on the sample bench's cost); the largest drain-source, gate-source and gate-drain voltage over every device of both bootstraps | line_dev_lsb, vds_max_v, vgs_max_v, vgd_max_v |
+| sample | The front end with the comparator (held in reset, CLK low) and the top level's 28 drivers as load samples 33 levels in a far-apart order, one every 25 us, at a 500 ns step ceiling (note on the sample bench's cost). The drivers hold every plate at its reset level, their selects from still logic levels, and SMP switches with the logic boundary's edges. It prints the largest drain-source, gate-source and gate-drain voltage over every device of both bootstraps | line_dev_lsb, vds_max_v, vgs_max_v, vgd_max_v |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
-| frames | Six whole-circuit conversions back to back in one process after a reset of half a cycle, inputs -0.95, +0.95, +0.95, -0.95, +1.05 and -1.05 FS. Each input moves to the next frame's level with a 50 ns edge in the high half of the D5 comparison, after the comparator has decided. Each code is read from DOUT 0.3 us after DONE rises. Frame 3 is compared with frame 2 and frame 4 with frame 1 (equal inputs after different histories) by their codes, by the held value just before D9 and by the residue just before D0, and frames 5 and 6 must give 1023 and 0. The step of the held value at each input move is the input's coupling through the switch while it is off. | code1 to code6, history_lsb, held_history_lsb, residue_history_lsb, input_move_lsb, over_range_errors, top_min_v, top_max_v |
+| frames | Six whole-circuit conversions back to back in one process after a reset of half a cycle, inputs -0.95, +0.95, +0.95, -0.95, +1.05 and -1.05 FS. Each input moves to the next frame's level with a 50 ns edge in the high half of the D5 comparison, after the comparator has decided. Each code is read from DOUT 0.3 us after DONE rises. Frame 3 is compared with frame 2 and frame 4 with frame 1 (equal inputs after different histories) by their codes, by the held value just before D9 and by the residue just before D0, and frames 5 and 6 must give 1023 and 0. The step of the held value at each input move is the input's coupling through the switch while it is off. The terminals of every MOS of the bootstraps, drivers and comparator are saved over the whole run (`benches/stress.py` lists them from the netlist), and the largest drain-source, gate-source and gate-drain voltage of any of them is printed, with the worst device of each block. | code1 to code6, history_lsb, held_history_lsb, residue_history_lsb, input_move_lsb, over_range_errors, top_min_v, top_max_v, stress_vds_v, stress_vgs_v, stress_vgd_v |
 | comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, first within plus and minus 5 mV and, when the trip lies outside, within 50 mV on its side (note on the comparator trip search's cost); then the decision time at 0.6 mV of overdrive, and the hand-over: the time from the clock edge to the last moment before regeneration at which the latch's differential output overtakes the first stage's (note on the comparator noise window) | offset_mv, decision_ns, handover_ns |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
 | steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. The channel current of every switch gives the charge that passes from one reference to another through a plate at each of the 36 moves and 4 plate resets. | alpha, step_err_lsb, shoot_through_fc |
@@ -238,7 +238,14 @@ its ladder (20 ns and 10 ns for whole-circuit runs, 10 ns and 5 ns for the
 comparator), and the bench prints the repeat.
 
 Benches feed the references through 100 ohm, the supply through 10 ohm, the
-inputs through 200 ohm and the clock through 50 ohm, with 2 ns edges. Power
+inputs through 200 ohm and the clock through 50 ohm, with 2 ns edges. Every
+output of the sequencer (selects, SMP, EN, DOUT and DONE) is driven by
+`sg13g2_buf_1` in the routed netlist, whose fast Liberty gives 0.084 ns rising
+and 0.068 ns falling between 20 and 80 % at the SDC's 30 fF load. The bridges
+at the logic boundary ramp over the whole swing in 0.14 ns and 0.114 ns at
+every corner, the edge that couples most (0.22 and 0.17 ns at the typical
+Liberty, 0.34 and 0.27 ns at the slow one), and the block benches drive
+selects and SMP with the same ramps. Power
 is the average delivered by VDD, VREF, VCM and VAQ over one frame, from 1.2 us
 before SMP rises to just after the plates return to reset, with a source that
 absorbs energy on average counted as zero, and the convert bench prints its
