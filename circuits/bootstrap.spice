@@ -28,10 +28,16 @@ XMI2P EN SLOWB VDD VDD sg13_lv_pmos w=2.6u l=0.18u ng=1 as=0.884p ad=0.884p ps=5
 * MIDB must rise after the gate is up and fall after it is down, or the pull-up
 * injects charge into the held plate. The MIM load keeps EN's edge from
 * coupling SMPL beyond the rails.
-* The short device under the long NMOS cuts its off-leakage in reset and hold, where SMPL
-* is high, from 3.7 to 0.12 nA at the fast corner. The long lv PMOS leaks less than a short one.
+* The short device under the long NMOS takes the whole supply in reset and hold, where SMPL
+* is high, and leaks 0.3 nA there at the fast corner against 3.7 nA for the long device
+* alone. The long lv PMOS leaks less than a short one.
 XMI3N SMPL EN SMPLF VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI3F SMPLF EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Hold SMPLF at VDD while EN is low. Left floating, it was coupled below VSS by the edges
+* of EN and SLOWB, and XMI3N saw 1.49 V drain to source at ss, 1.32 V, 0 C.
+* Minimum length, because a 1u device turned on too late to stop EN's fall pulling SMPLF
+* below VSS.
+XMI3H SMPLF EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI3P SMPL EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * About 40 fF: with the 0.15u/1u inverter it sets the middle node's delay of a few ns
 XCL SMPL VSS cap_cmim w=5u l=5u

@@ -17,6 +17,7 @@ BOOTSTRAP_MOS = [
     ("MI2P", "pmos", 2.6, 0.18, "EN", "SLOWB", "VDD", "VDD"),
     ("MI3N", "nmos", 0.15, 1.0, "SMPL", "EN", "SMPLF", "VSS"),
     ("MI3F", "nmos", 0.15, 0.13, "SMPLF", "EN", "VSS", "VSS"),
+    ("MI3H", "pmos", 0.15, 0.13, "SMPLF", "EN", "VDD", "VDD"),
     ("MI3P", "pmos", 0.15, 1.0, "SMPL", "EN", "VDD", "VDD"),
     ("MI4N", "nmos", 0.3, 0.13, "MIDB", "SMPL", "VSS", "VSS"),
     ("MI4P", "pmos", 0.6, 0.13, "MIDB", "SMPL", "VDD", "VDD"),
