@@ -53,3 +53,23 @@ against the runs with the drivers, and the model's SNDR was 60.505, 60.208
 and 60.273 dB at typical, slow and fast against 60.502, 60.211 and 60.263 dB
 (model bench, schematic comparator and drivers, extracted front end). The
 deck takes 12 s of wall time against about 75 s.
+
+## The drivers back in the bench
+
+A bench is loaded by its real neighbours, so the 28 drivers are back in the
+sample bench and in the model's sampler deck, with their selects from logic
+levels and SMP on the boundary's edges (design review, R22). The sample bench
+then took 134 s of CPU time at the typical corner (`signoff sim
+signoff/botaq.toml sample --corner typical`, extracted front end, 2026-12-25),
+against 21 s with the resistors, and gave a line deviation of 0.01331 LSB
+against 0.01284 LSB. Most of its time points lie at the SMP edges (about 130
+in the 2.5 us after SMP rises and 170 around its fall, of some 380 a level),
+where the bootstrap's delay chain sets the step, so the bench's length cost
+less than its edges. The levels now follow each other every 25 us instead of
+every 50 us: the boost capacitor is recharged to within 0.1 mV of VDD 1 us
+after SMP falls, and the drivers stand still, so the shorter hold changes what
+is simulated but not what is held. Every held level moved by at most
+0.0005 LSB, the line deviation was 0.01328 LSB and the run took 126 s. The
+model's sampler deck with the drivers took 171 s of CPU time for the model
+bench's five block runs at typical, against about 127 s with the resistors,
+and the SNDR moved from 60.505 to 60.503 dB.
