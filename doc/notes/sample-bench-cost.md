@@ -70,6 +70,6 @@ every 50 us: the boost capacitor is recharged to within 0.1 mV of VDD 1 us
 after SMP falls, and the drivers stand still, so the shorter hold changes what
 is simulated but not what is held. Every held level moved by at most
 0.0005 LSB, the line deviation was 0.01328 LSB and the run took 126 s. The
-model's sampler deck with the drivers took 171 s of CPU time for the model
-bench's five block runs at typical, against about 127 s with the resistors,
-and the SNDR moved from 60.505 to 60.503 dB.
+model bench, whose block runs include the sampler deck, took 171 s of CPU
+time at typical with the drivers in that deck, and its SNDR moved from 60.505
+to 60.503 dB.
