@@ -18,13 +18,15 @@ Vin in_src 0 {vdd/2}
 Rinp in_src inp 200
 Rinn in_src inn 200
 
-* Logic levels with real edges: SMP falls at 10 us, D9 step at 11.5625 us
-.param tsmp=10u tstep=11.5625u tnext=13.125u
-Vsmp smp_src 0 pwl(0 {vdd} {tsmp} {vdd} {tsmp+2n} 0)
+* Logic levels with the boundary's edges: SMP falls at 1 us, D9 step at 2.5625 us
+* The residual is read against the settled value, so the sampled level does not enter,
+* and the plates start from the operating point.
+.param tsmp=1u tstep=2.5625u tnext=4.125u tsettled=9u
+Vsmp smp_src 0 pwl(0 {vdd} {tsmp} {vdd} {tsmp+0.114n} 0)
 Rsmp smp_src smp 50
-Vstep up_src 0 pwl(0 0 {tstep} 0 {tstep+2n} {vdd})
+Vstep up_src 0 pwl(0 0 {tstep} 0 {tstep+0.14n} {vdd})
 Rstep up_src up 50
-Vstay down_src 0 pwl(0 {vdd} {tstep} {vdd} {tstep+2n} 0)
+Vstay down_src 0 pwl(0 {vdd} {tstep} {vdd} {tstep+0.114n} 0)
 Rstay down_src down 50
 Vlow low 0 0
 
@@ -67,11 +69,11 @@ XNL2 vdd low low bnl2 vref vcm vdd 0 bpdrv_rcg_w2
 XNL1 vdd low low bnl1 vref vcm vdd 0 bpdrv_rcg_w1
 XNL0 vdd low low bnl0 vref vcm vaq vdd 0 bpdrv_l0
 
-.tran 5n 20u
+.tran 5n 11u
 * Residual at the next comparison, against the value 5 us later
 .meas tran p_compare find v(topp) at={tnext}
 .meas tran n_compare find v(topn) at={tnext}
-.meas tran p_settled find v(topp) at=18u
-.meas tran n_settled find v(topn) at=18u
+.meas tran p_settled find v(topp) at={tsettled}
+.meas tran n_settled find v(topn) at={tsettled}
 .meas tran settle_lsb param='abs(p_compare - n_compare - p_settled + n_settled) / (2*vdd/1024)'
 .end
