@@ -34,8 +34,8 @@ XMDS2 DS1 OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * RDY is dynamic: precharged while CLK is low and left low after a decision. A keeper
 * latch here made a bistable loop that the solver flipped on large time steps. The
 * precharge device is 0.5 um long: its off-leakage lifts RDY by about 30 mV within a high
-* half at the fast corner, and its channel charge lifts RDY 20 mV above VDD as CLK rises,
-* against 0.15 V at 1 um.
+* half at the fast corner, and its channel charge lifts RDY at most 0.06 V above VDD as
+* CLK rises, against 0.15 V at 1 um.
 XMRP RDY CLK VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * First stage
