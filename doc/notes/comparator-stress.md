@@ -33,7 +33,7 @@ it comes while the node is still held.
 |---|---|---|
 | MIM capacitor on TL | XCTL, 2.6 um by 2.6 um | TL at most 1.45 V (fast) |
 | MIM capacitor on TF | XCTF, 4 um by 4 um | TF at least -0.15 V |
-| Reset delay | XMKN (0.15u/4u, gate at VDD) and XMKP (0.15u/4u, gate at VSS) from CKB to CKR, XCKR 1.8 um by 1.8 um on CKR, and XMR1, XMR2 now on CKR | The reset switches let go 1.1 to 1.9 ns after CKB falls, once the tail has formed the input pair's channel. DIP and DIN stay above -0.11 V. |
+| Reset delay | XMKN (0.15u/4u, gate at VDD) and XMKP (0.15u/4u, gate at VSS) from CKB to CKR, XCKR 1.8 um by 1.8 um on CKR, and XMR1, XMR2 now on CKR | The reset switches let go 1.2 to 1.9 ns after CKB falls, once the tail has formed the input pair's channel. DIP and DIN stay above -0.11 V. |
 | Shorter RDY precharge | XMRP from 0.15u/1u to 0.15u/0.5u | RDY at most 0.06 V above VDD |
 | MIM capacitors on DR1, DS1, XP, XN | XCDR, XCDS, XCXP, XCXN, 1.8 um by 1.8 um | DR1 and DS1 at least -0.04 V, XP and XN at most 0.04 V above VDD |
 
