@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Drivers bench figures: reference currents with every select high and every select low."""
+"""Drivers bench figures: reference currents with every select high and every select low,
+and the largest voltage across any two terminals of any driver MOS."""
 
 import os
 import sys
@@ -8,9 +9,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import stress  # noqa: E402
 from wholechip import environment, supply  # noqa: E402
 
 RECORDS = "drivers.raw"
+TERMINALS = "stress.raw"
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "drivers.sp")
 SELECT = "v(sel)"
 # Each phase settles within a few ns, so its second half gives the steady current
 STEADY = 0.5
@@ -79,8 +83,36 @@ def largest(currents):
     return max(pairs, key=lambda pair: pair[2])
 
 
+def driver_devices(deck, netlist):
+    """Every MOS of every driver that the deck instantiates, with ngspice's node names."""
+    found = stress.subcircuits([netlist])
+    devices = []
+    drivers = 0
+    for line in stress.logical_lines(deck.split(".control", 1)[0]):
+        if line.startswith("x") and stress.instance(line)[2].startswith("bpdrv_"):
+            devices += stress.flatten(found, line)
+            drivers += 1
+    if not devices:
+        raise stress.StressError("the deck holds no driver with a MOS in it")
+    return drivers, devices
+
+
+def report_stress(drivers, devices, names, values, limit=1.5):
+    """Print the worst device of each terminal pair and return the three figures (V)."""
+    results = stress.device_stress(devices, names, values)
+    print(f"drivers: {len(results)} devices of {drivers} drivers, {stress.over(results, limit)} terminal pairs"
+          f" above {limit:g} V")
+    figures = {}
+    for figure in stress.PAIRS:
+        top = stress.worst(results, figure)
+        print(f"drivers: largest {figure} {stress.describe(top, figure)}")
+        figures[figure] = top[3][figure]
+    return figures
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
+    netlist = environment("SIGNOFF_NETLIST")
     vdd = supply()
 
     # Read the phases and the reference currents
@@ -101,6 +133,16 @@ def main():
           f" with every select low from {low[1].upper()} of bpdrv_{KINDS[low[0]]}")
     print(f"allhigh_ref_current_na = {high[2] * 1e9:.4f}")
     print(f"alllow_ref_current_na = {low[2] * 1e9:.4f}")
+
+    # Judge every driver MOS over the whole run
+    with open(DECK) as handle:
+        deck = handle.read()
+    with open(netlist) as handle:
+        drivers, devices = driver_devices(deck, handle.read())
+    names, values = stress.read_binary_raw(os.path.join(folder, TERMINALS))
+    figures = report_stress(drivers, devices, names, values)
+    for figure, value in figures.items():
+        print(f"stress_{figure}_v = {value:.4f}")
 
 
 if __name__ == "__main__":
