@@ -9,12 +9,18 @@
 * for the pair, and most of these gates rest with it off. With the pair and the longer
 * switches, REF and CM turn on about 0.1 ns later at the slow corner in the 32 unit driver.
 * The long lv PMOS leaks less than a short one and stands alone.
+* A select edge of 0.1 ns turns a long device off before its channel charge can drain to the
+* held side, so about 1 fC lands on each node beside it. Every stack node and every switch gate
+* therefore carries a kit MIM capacitor to VSS that keeps the kick under 0.15 V, because a node
+* pushed beyond a rail puts more than 1.5 V across the device next to it. A device holding FOOT
+* at VDD would do the same, but the short NMOS under it would then leak 0.29 nA in place of 0.12.
 
 * PMOS switch gate: rises fast, falls slowly
 .subckt bpdrv_inv_pgate A Y VDD VSS
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMN Y A FOOT VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNF FOOT A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XCF FOOT VSS cap_cmim w=2.6u l=2.6u
 .ends bpdrv_inv_pgate
 
 * NMOS switch gate: falls fast, rises slowly
@@ -37,16 +43,19 @@ XMPB Y B VDD VDD sg13_lv_pmos w={wf} l=0.13u ng=1 as={wf*0.29e-6} ad={wf*0.29e-6
 XMNA Y A FOOT VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNF FOOT A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XCF FOOT VSS cap_cmim w=2.6u l=2.6u
 .ends bpdrv_nand2_pgate
 
 * NMOS switch gate, high only while A and B are both low
 * The long device on A alone sets the slow rise, so the one in series on B stays short and
-* at the minimum width.
+* at the minimum width. When A and B rise together, as from a power-up select state, the long
+* device lifts MID above VDD unless its capacitor holds it.
 .subckt bpdrv_nor2_ngate A B Y VDD VSS
 XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMPA Y A MID VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPB MID B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XCM MID VSS cap_cmim w=2.2u l=2.2u
 .ends bpdrv_nor2_ngate
 
 * NMOS switch gate, high only while A, B and C are all low
@@ -58,6 +67,8 @@ XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 XMPA Y A UPPER VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPB UPPER B LOWER VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPC LOWER C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XCU UPPER VSS cap_cmim w=2.2u l=2.2u
+XCL LOWER VSS cap_cmim w=2.2u l=2.2u
 .ends bpdrv_nor3_ngate
 
 * Enable inside the M0 decode, driving gate inputs only, so 0.15u NMOS and 0.3u PMOS do
@@ -66,6 +77,7 @@ XMPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMNA Y A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XCM MID VSS cap_cmim w=2.2u l=2.2u
 .ends bpdrv_nand2
 
 * Select decode, priority CM over REF over AQ, and the plate's lowest level as its rest
@@ -75,11 +87,19 @@ XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.
 * or Vaq on L0) is on whenever no higher select is high, so its own select input is not
 * used and costs no gates. SELREF and SELCM pull its gate low directly. The decode has no
 * loop, so any select state, known or not, gives one gate pattern.
+* The switch gates take 6 fF each. Without it a 0.15u switch gate is kicked 0.3 to 0.45 V
+* beyond a rail at its neighbours' edges (GCMN above VDD as GCMP rises, GREF and GGND below
+* VSS as SELREF falls, GCMP below VSS as SELCM falls). The larger drivers get the same, so the
+* gates keep one timing.
 .subckt bpdrv_decode_rcg SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS wf=0.3u
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XOG SELCM SELREF GGND VDD VSS bpdrv_nor2_ngate
+XCcmp GCMP VSS cap_cmim w=2u l=2u
+XCref GREF VSS cap_cmim w=2u l=2u
+XCcmn GCMN VSS cap_cmim w=2u l=2u
+XCgnd GGND VSS cap_cmim w=2u l=2u
 .ends bpdrv_decode_rcg
 
 * M0 has both Vaq and GND, so Vaq takes its select, enabled by GCMP like REF
@@ -90,6 +110,11 @@ XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XNA SELAQ GCMP AQB VDD VSS bpdrv_nand2
 XOA AQB SELREF GAQ VDD VSS bpdrv_nor2_ngate
 XOG SELCM SELREF SELAQ GGND VDD VSS bpdrv_nor3_ngate
+XCcmp GCMP VSS cap_cmim w=2u l=2u
+XCref GREF VSS cap_cmim w=2u l=2u
+XCcmn GCMN VSS cap_cmim w=2u l=2u
+XCaq GAQ VSS cap_cmim w=2u l=2u
+XCgnd GGND VSS cap_cmim w=2u l=2u
 .ends bpdrv_decode_m0
 
 .subckt bpdrv_decode_l0 SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS wf=0.3u
@@ -97,6 +122,10 @@ XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XOA SELCM SELREF GAQ VDD VSS bpdrv_nor2_ngate
+XCcmp GCMP VSS cap_cmim w=2u l=2u
+XCref GREF VSS cap_cmim w=2u l=2u
+XCcmn GCMN VSS cap_cmim w=2u l=2u
+XCaq GAQ VSS cap_cmim w=2u l=2u
 .ends bpdrv_decode_l0
 
 * Switch to VREF, PMOS: full VGS at every corner, so sized for charge only
