@@ -3,24 +3,31 @@
 * Gates of the select decode
 * Every gate that drives a switch turns it off through short devices and on through a
 * 1 um long one, so a switch turns on several times slower than it turns off at every corner.
-* 0.3u/0.13u moves up to 4 um of switch gate (about 10 fF) by a threshold in tens of ps.
+* 0.3u/0.13u moves up to 4 um of switch gate (about 10 fF) and its 6 fF capacitor fast enough
+* that no edge of the steps bench passes more than 0.03 fC from one reference to another.
 * Each long NMOS has a 0.15u/0.13u device on the same input under it. At the fast corner
 * the kit's 0.15u/1u lv NMOS leaks 3.7 nA when off, against 0.29 nA at 0.13u and 0.12 nA
 * for the pair, and most of these gates rest with it off. With the pair and the longer
 * switches, REF and CM turn on about 0.1 ns later at the slow corner in the 32 unit driver.
 * The long lv PMOS leaks less than a short one and stands alone.
 * A select edge of 0.1 ns turns a long device off before its channel charge can drain to the
-* held side, so about 1 fC lands on each node beside it. Every stack node and every switch gate
-* therefore carries a kit MIM capacitor to VSS that keeps the kick under 0.15 V, because a node
-* pushed beyond a rail puts more than 1.5 V across the device next to it. A device holding FOOT
-* at VDD would do the same, but the short NMOS under it would then leak 0.29 nA in place of 0.12.
+* held side, so about 1 fC lands on each node beside it. A node pushed beyond a rail puts more
+* than 1.5 V across the device next to it, so every switch gate and every stack node that floats
+* beside a long device or under a select input carries a kit MIM capacitor to VSS: 10 fF on FOOT,
+* 7 fF on the NOR and NAND2 stack nodes and 6 fF on each switch gate. No node then leaves the
+* rails by more than 0.15 V. The MID node of bpdrv_nand2_pgate stays within that without one.
+* A device holding FOOT at VDD would do the same, but the short NMOS under it would then leak
+* 0.29 nA in place of 0.12.
+* Each MIM has its first terminal on VSS, so the kit model's 55 mohm series resistor hangs on the
+* rail. On a floating stack node it left a node that the operating point of the settle bench could
+* not solve at the slow corner.
 
 * PMOS switch gate: rises fast, falls slowly
 .subckt bpdrv_inv_pgate A Y VDD VSS
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMN Y A FOOT VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNF FOOT A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCF FOOT VSS cap_cmim w=2.6u l=2.6u
+XCF VSS FOOT cap_cmim w=2.6u l=2.6u
 .ends bpdrv_inv_pgate
 
 * NMOS switch gate: falls fast, rises slowly
@@ -43,7 +50,7 @@ XMPB Y B VDD VDD sg13_lv_pmos w={wf} l=0.13u ng=1 as={wf*0.29e-6} ad={wf*0.29e-6
 XMNA Y A FOOT VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNF FOOT A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCF FOOT VSS cap_cmim w=2.6u l=2.6u
+XCF VSS FOOT cap_cmim w=2.6u l=2.6u
 .ends bpdrv_nand2_pgate
 
 * NMOS switch gate, high only while A and B are both low
@@ -55,7 +62,7 @@ XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMPA Y A MID VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPB MID B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCM MID VSS cap_cmim w=2.2u l=2.2u
+XCM VSS MID cap_cmim w=2.2u l=2.2u
 .ends bpdrv_nor2_ngate
 
 * NMOS switch gate, high only while A, B and C are all low
@@ -67,8 +74,8 @@ XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 XMPA Y A UPPER VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPB UPPER B LOWER VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPC LOWER C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCU UPPER VSS cap_cmim w=2.2u l=2.2u
-XCL LOWER VSS cap_cmim w=2.2u l=2.2u
+XCU VSS UPPER cap_cmim w=2.2u l=2.2u
+XCL VSS LOWER cap_cmim w=2.2u l=2.2u
 .ends bpdrv_nor3_ngate
 
 * Enable inside the M0 decode, driving gate inputs only, so 0.15u NMOS and 0.3u PMOS do
@@ -77,7 +84,7 @@ XMPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMNA Y A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCM MID VSS cap_cmim w=2.2u l=2.2u
+XCM VSS MID cap_cmim w=2.2u l=2.2u
 .ends bpdrv_nand2
 
 * Select decode, priority CM over REF over AQ, and the plate's lowest level as its rest
@@ -87,19 +94,19 @@ XCM MID VSS cap_cmim w=2.2u l=2.2u
 * or Vaq on L0) is on whenever no higher select is high, so its own select input is not
 * used and costs no gates. SELREF and SELCM pull its gate low directly. The decode has no
 * loop, so any select state, known or not, gives one gate pattern.
-* The switch gates take 6 fF each. Without it a 0.15u switch gate is kicked 0.3 to 0.45 V
-* beyond a rail at its neighbours' edges (GCMN above VDD as GCMP rises, GREF and GGND below
-* VSS as SELREF falls, GCMP below VSS as SELCM falls). The larger drivers get the same, so the
-* gates keep one timing.
+* Without their capacitors the switch gates of the small drivers are kicked 0.3 to 0.45 V
+* beyond a rail at their neighbours' edges (GCMN above VDD as GCMP rises, GREF and GGND below
+* VSS as SELREF falls, GCMP below VSS as SELCM falls). The larger drivers take the same 6 fF,
+* so the decode keeps one timing.
 .subckt bpdrv_decode_rcg SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS wf=0.3u
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XOG SELCM SELREF GGND VDD VSS bpdrv_nor2_ngate
-XCcmp GCMP VSS cap_cmim w=2u l=2u
-XCref GREF VSS cap_cmim w=2u l=2u
-XCcmn GCMN VSS cap_cmim w=2u l=2u
-XCgnd GGND VSS cap_cmim w=2u l=2u
+XCcmp VSS GCMP cap_cmim w=2u l=2u
+XCref VSS GREF cap_cmim w=2u l=2u
+XCcmn VSS GCMN cap_cmim w=2u l=2u
+XCgnd VSS GGND cap_cmim w=2u l=2u
 .ends bpdrv_decode_rcg
 
 * M0 has both Vaq and GND, so Vaq takes its select, enabled by GCMP like REF
@@ -110,11 +117,11 @@ XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XNA SELAQ GCMP AQB VDD VSS bpdrv_nand2
 XOA AQB SELREF GAQ VDD VSS bpdrv_nor2_ngate
 XOG SELCM SELREF SELAQ GGND VDD VSS bpdrv_nor3_ngate
-XCcmp GCMP VSS cap_cmim w=2u l=2u
-XCref GREF VSS cap_cmim w=2u l=2u
-XCcmn GCMN VSS cap_cmim w=2u l=2u
-XCaq GAQ VSS cap_cmim w=2u l=2u
-XCgnd GGND VSS cap_cmim w=2u l=2u
+XCcmp VSS GCMP cap_cmim w=2u l=2u
+XCref VSS GREF cap_cmim w=2u l=2u
+XCcmn VSS GCMN cap_cmim w=2u l=2u
+XCaq VSS GAQ cap_cmim w=2u l=2u
+XCgnd VSS GGND cap_cmim w=2u l=2u
 .ends bpdrv_decode_m0
 
 .subckt bpdrv_decode_l0 SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS wf=0.3u
@@ -122,10 +129,10 @@ XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XOA SELCM SELREF GAQ VDD VSS bpdrv_nor2_ngate
-XCcmp GCMP VSS cap_cmim w=2u l=2u
-XCref GREF VSS cap_cmim w=2u l=2u
-XCcmn GCMN VSS cap_cmim w=2u l=2u
-XCaq GAQ VSS cap_cmim w=2u l=2u
+XCcmp VSS GCMP cap_cmim w=2u l=2u
+XCref VSS GREF cap_cmim w=2u l=2u
+XCcmn VSS GCMN cap_cmim w=2u l=2u
+XCaq VSS GAQ cap_cmim w=2u l=2u
 .ends bpdrv_decode_l0
 
 * Switch to VREF, PMOS: full VGS at every corner, so sized for charge only
