@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Drivers bench figures: reference currents with every select high and every select low,
-and the largest voltage across any two terminals of any driver MOS."""
+"""Drivers bench figures: reference currents and device stress."""
 
 import os
 import sys
