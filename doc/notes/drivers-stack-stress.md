@@ -103,6 +103,59 @@ the fourth digit at the fast corner and at ss, 1.32 V, 0 C. Run side by side,
 the steps bench took 77.6 s of CPU time at the typical corner against 75.0 s
 before, and the convert bench at the fast corner 757 s against 745 s.
 
+## Trimming the capacitors for power
+
+The capacitors on nodes that swing at each plate move are charged from VDD
+every conversion, and the convert bench at the fast corner (extracted front
+end, drivers and comparator from their schematics) gives 0.3467 uW against
+the own budget of 0.35 uW since the comparator's clock-gate capacitors were
+added. A trim of the drivers' capacitors to what each node needs was tried in
+commit c542868 and then reverted, because it won back 6.3 nW and not the
+10 nW that the budget needs. The sizes tried were these:
+
+| Node | Capacitor tried |
+|---|---|
+| FOOT | 10 fF, unchanged |
+| MID of bpdrv_nor2_ngate | 4 fF (1.6 um by 1.6 um) |
+| UPPER, LOWER of bpdrv_nor3_ngate | 7 fF, unchanged |
+| MID of bpdrv_nand2 | 2 fF (1.14 um by 1.14 um) |
+| Switch gates of the 1, 2 and 4 unit drivers, M0 and L0 | 3.6 fF (1.5 um by 1.5 um) |
+| Switch gates of the 8, 16 and 32 unit drivers | 2 fF (1.14 um by 1.14 um) |
+
+| Figure | Uniform capacitors | Trimmed |
+|---|---|---|
+| Power converting, fast (convert bench) | 0.3467 uW | 0.3404 uW |
+| Idle power in reset, fast (convert bench) | 0.143 uW | 0.143 uW |
+| Largest Vds, Vgs, Vgd, typical | 1.291, 1.277, 1.298 V | 1.335, 1.320, 1.343 V |
+| Largest Vds, Vgs, Vgd, slow | 1.166, 1.156, 1.178 V | 1.217, 1.217, 1.237 V |
+| Largest Vds, Vgs, Vgd, fast | 1.429, 1.390, 1.409 V | 1.461, 1.424, 1.444 V |
+| Largest Vds, Vgs, Vgd, ss, 1.32 V, 0 C | 1.411, 1.400, 1.422 V | 1.459, 1.450, 1.474 V |
+| Shoot-through charge, fast (steps bench) | 0.024 fC | 0.022 fC |
+| Step error, fast (steps bench) | 0.080 LSB | 0.080 LSB |
+
+The uniform column's power is the figure printed by
+`signoff sim signoff/botaq.toml convert --corner fast -j 1` at commit
+279a76f, and its stress figures are those of the Results table above. The
+trimmed column comes from the same commands on c542868 (drivers at typical,
+slow and fast, steps at fast). The steps bench at typical and slow, the
+settle bench and the frames bench were not run on the trim.
+
+Two more steps were measured in the drivers bench and not kept:
+
+- With no gate capacitor at all, the 32 unit driver stays within 1.5 V on
+  its own switch gates, but the 16 unit driver reaches 1.533 V and the 1 unit
+  driver 1.754 V at ss, 1.32 V, 0 C.
+- With 2 fF on every switch gate and on the NOR stack nodes, the stack node
+  of bpdrv_nor2_ngate puts 1.51 V on its long PMOS at the fast corner in the
+  every-select-high phase, and GCMP of the small drivers puts 1.505 V across
+  the series PMOS of their REF gate NAND at ss, 1.32 V, 0 C.
+
+The trim above keeps a margin of 26 mV at ss, 1.32 V, 0 C, against 71 mV at
+the fast corner before. The remaining 4 nW would have to come from FOOT,
+whose 56 capacitors of 10 fF set the largest Vds at the fast corner, or from
+the stack nodes of the NOR pull-ups, whose kick comes only from the
+every-select-high phase of the bench.
+
 ## Operating point
 
 With the capacitors' PLUS terminal on the stack node, the settle bench's
