@@ -133,9 +133,10 @@ commit c542868 and then reverted, because it won back 6.3 nW and not the
 | Shoot-through charge, fast (steps bench) | 0.024 fC | 0.022 fC |
 | Step error, fast (steps bench) | 0.080 LSB | 0.080 LSB |
 
-The uniform column's power is the figure printed by
+The uniform column's power is the one recorded for
 `signoff sim signoff/botaq.toml convert --corner fast -j 1` at commit
-279a76f, and its stress figures are those of the Results table above. The
+279a76f, which was not run again for this table, and its stress figures are
+those of the Results table above. The
 trimmed column comes from the same commands on c542868 (drivers at typical,
 slow and fast, steps at fast). The steps bench at typical and slow, the
 settle bench and the frames bench were not run on the trim.
