@@ -60,6 +60,8 @@ cwirebn cmpnb 0 2f
 .control
 * Step ceiling, lowered by the bench when the kit's models stop a run
 set tstep = 20n
+* Timing runs after the search, 1 for the nominal block run and 0 for a mismatch sample
+set timed = 1
 
 * Save only what the search reads, with the stage outputs for the hand-over time
 save v(outp) v(outn) v(clk) v(vdd) v(xdut.dip) v(xdut.din) v(xdut.lp) v(xdut.ln)
@@ -67,9 +69,9 @@ set wr_singlescale
 set wr_vecnames
 
 * Keep every scalar in the constant plot, because a vector made after a run is lost at the next one
-let near = 5m
+let near = 3m
 let window = 50m
-let resolution = 0.05m
+let resolution = 0.1m
 let overdrive = 0.6m
 let lower = -near
 let upper = near
@@ -98,8 +100,8 @@ alter @vclock[pulse] = [ 0 $&vclk 0.2u 2n 2n 1.5605u 3.125u ]
 echo "* differential input (V), OUTP (V), OUTN (V) at the end of the evaluation" > offset_trials.txt
 
 * Try both ends of the near window, widen it on the side where the trip lies when both
-* decisions agree, then bisect. Most samples trip inside the near window, where the search
-* takes ten trials instead of the thirteen that the whole window needs.
+* decisions agree, then bisect to a 0.1 mV bracket. Most samples trip inside the near window,
+* where the search takes eight trials instead of the twelve that the whole window needs.
 while upper - lower gt resolution
   if phase = 0
     let vtrial = lower
@@ -172,7 +174,10 @@ while upper - lower gt resolution
   end
 end
 
-if bracketed
+if bracketed = 0
+  echo "Error: the comparator does not change its decision inside the window of +-$&window V"
+end
+if bracketed * $timed
   * Time both decisions at the overdrive, each after an opposite one, at the real clock. Each
   * run stops 0.31 us after its second rising edge, before the falling edge that follows.
   alter @vclock[pulse] = [ 0 $&vclk 1.5625u 2n 2n 1.5605u 3.125u ]
@@ -215,8 +220,6 @@ if bracketed
   else
     echo "Error: the output latch lost the first decision during the reset half"
   end
-else
-  echo "Error: the comparator does not change its decision inside the window of +-$&window V"
 end
 .endc
 .end

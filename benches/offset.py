@@ -8,7 +8,7 @@ from pathlib import Path
 RECORDS = "offset_trials.txt"
 
 # Span that every search covers first; it widens to +-50 mV where the trip lies outside
-NEAR = 0.005
+NEAR = 0.003
 # Largest bracket left by the bisection
 RESOLUTION = 0.1e-3
 

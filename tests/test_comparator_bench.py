@@ -9,12 +9,21 @@ def test_body_sets_dcm_and_step():
     assert "set tstep = 10n" in text
     assert "set tstep = 20n" not in text
     assert text.count("tran $tstep") == 3
+    assert "set timed = 1" in text
     assert not text.rstrip().endswith(".end")
+
+
+def test_body_leaves_the_timing_runs_out_of_a_sample():
+    print("a mismatch sample searches its trip point only")
+    text = comparator.body(0.0, "20n", timed=False)
+    assert "set timed = 0" in text
+    assert "set timed = 1" not in text
 
 
 @pytest.mark.parametrize("text", [
     "* search\n.control\ntran 20n 3.1u\n.endc\n.end\n",
-    "* search\n.control\nset tstep = 20n\n.endc\n",
+    "* search\n.control\nset tstep = 20n\nset timed = 1\n.endc\n",
+    "* search\n.control\nset tstep = 20n\n.endc\n.end\n",
 ])
 def test_body_fails_without_step_line_or_end(tmp_path, monkeypatch, text):
     search = tmp_path / "search.sp"

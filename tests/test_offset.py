@@ -14,7 +14,7 @@ SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "offset.py"
 VDD = 1.2
 
 
-def search(trip, near=0.005, window=0.05, resolution=0.05e-3, vdd=VDD):
+def search(trip, near=offset.NEAR, window=0.05, resolution=0.1e-3, vdd=VDD):
     """Records of the trip search on an ideal comparator that trips at trip volts.
 
     Both ends of the near window come first, then the whole window's end on the
@@ -111,12 +111,12 @@ def test_swapped_outputs_fail():
 
 def test_window_short_of_span_fails():
     with pytest.raises(offset.OffsetError, match="short of"):
-        offset.trip_point(search(1e-3, near=0.003), VDD)
+        offset.trip_point(search(1e-3, near=0.002), VDD)
 
 
-def test_near_trip_takes_ten_trials():
-    assert len(search(0.4e-3)) == 10
-    assert len(search(-7.5e-3)) == 13
+def test_near_trip_takes_eight_trials():
+    assert len(search(0.4e-3)) == 8
+    assert len(search(-7.5e-3)) == 12
 
 
 def test_unfinished_search_fails():

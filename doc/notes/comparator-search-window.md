@@ -33,3 +33,15 @@ at the typical corner and VCM the sigma was 1.370052 mV; every sample's
 offset was within 0.039 mV (one bisection step), its decision time within
 0.013 ns and its hand-over within 0.093 ns of the runs with the old
 transients, and one sample took 3.81 s of CPU time against 4.92 s.
+
+**Trip point only, in a narrower window.** With the sample bench's drivers,
+the fourth stress corner and the comparator's new capacitors, CI again
+neared its budget. A mismatch sample now searches its trip point only, in a
+near window of plus and minus 3 mV, to a 0.1 mV bracket: eight trials where
+the trip lies inside, twelve where it lies outside. The decision time, the
+check that the output latch holds a decision through the reset half, and the
+hand-over are timed on the nominal comparator in the model's block run at
+every corner, which keeps the two timing runs. Six samples at the typical
+corner (`signoff sim signoff/botaq.toml comparator --corner typical --samples
+2`, 2026-12-26) took 3.0 s each against 4.1 s with the timing runs and the
+5 mV window, and every offset moved by at most 0.05 mV, half the bracket.
