@@ -233,8 +233,9 @@ not built yet.
      - Own rows ``stress_vds``, ``stress_vgs`` and ``stress_vgd`` of bench
        ``frames`` at every corner, and ``stress_vds_cold``,
        ``stress_vgs_cold`` and ``stress_vgd_cold`` at the slow corner with
-       1.32 V and 0 C; the drivers bench's stress rows; tests of
-       ``benches/stress.py``
+       1.32 V and 0 C; rows ``drivers_vds``, ``drivers_vgs``,
+       ``drivers_vgd`` and their ``_cold`` twins of bench ``drivers``; the
+       sample bench's bootstrap rows; tests of ``benches/stress.py``
    * - R21
      - Every select, SMP, EN, DOUT and DONE left the sequencer through a
        bridge with 2 ns edges, ten times slower than the kit cell that drives

@@ -217,10 +217,10 @@ top-level instance still lists the 99 output nodes as one vector.
 | sample | The front end with the comparator (held in reset, CLK low) and the top level's 28 drivers as load samples 33 levels in a far-apart order, one every 25 us, at a 500 ns step ceiling (note on the sample bench's cost). The drivers hold every plate at its reset level, their selects from still logic levels, and SMP switches with the logic boundary's edges. It prints the largest drain-source, gate-source and gate-drain voltage over every device of both bootstraps | line_dev_lsb, vds_max_v, vgs_max_v, vgd_max_v |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
 | frames | Six whole-circuit conversions back to back in one process after a reset of half a cycle, inputs -0.95, +0.95, +0.95, -0.95, +1.05 and -1.05 FS. Each input moves to the next frame's level with a 50 ns edge in the high half of the D5 comparison, after the comparator has decided. Each code is read from DOUT 0.3 us after DONE rises. Frame 3 is compared with frame 2 and frame 4 with frame 1 (equal inputs after different histories) by their codes, by the held value just before D9 and by the residue just before D0, and frames 5 and 6 must give 1023 and 0. The step of the held value at each input move is the input's coupling through the switch while it is off. The terminals of every MOS of the bootstraps, drivers and comparator are saved over the whole run (`benches/stress.py` lists them from the netlist), and the largest drain-source, gate-source and gate-drain voltage of any of them is printed, with the worst device of each block. | code1 to code6, history_lsb, held_history_lsb, residue_history_lsb, input_move_lsb, over_range_errors, top_min_v, top_max_v, stress_vds_v, stress_vgs_v, stress_vgd_v |
-| comparator | One mismatch sample's trip point at the real clock, found by bisection with the array capacitance on the inputs, first within plus and minus 5 mV and, when the trip lies outside, within 50 mV on its side (note on the comparator trip search's cost); then the decision time at 0.6 mV of overdrive, and the hand-over: the time from the clock edge to the last moment before regeneration at which the latch's differential output overtakes the first stage's (note on the comparator noise window) | offset_mv, decision_ns, handover_ns |
+| comparator | One mismatch sample's trip point at the real clock, found by bisection to a 0.1 mV bracket with the array capacitance on the inputs, first within plus and minus 3 mV and, when the trip lies outside, within 50 mV on its side (note on the comparator trip search's cost). The decision time at 0.6 mV of overdrive, the check that the output latch holds a decision through the reset half, and the hand-over (the time from the clock edge to the last moment before regeneration at which the latch's differential output overtakes the first stage's, note on the comparator noise window) are timed on the nominal comparator in the model's block run | offset_mv |
 | settle | The D9 step through the drivers and the 100 ohm reference resistance, residual at the next comparison | settle_lsb |
 | steps | The front end with the comparator as load and the top level's driver subcircuit makes every move of the switching table from the state before it, in four conversions of a zero input (D9 = 1 and 0, every later decision equal to D9 or every one different). Each differential step, from just before its move to just before the next comparison, is compared with alpha times its ideal size, with alpha fitted over all 36 moves. The channel current of every switch gives the charge that passes from one reference to another through a plate at each of the 36 moves and 4 plate resets. | alpha, step_err_lsb, shoot_through_fc |
-| drivers | One driver of each of the eight kinds, each with its own reference sources and a kit MIM capacitor of its group's area as the plate, first with every select high and then with every select low | allhigh_ref_current_na, alllow_ref_current_na |
+| drivers | One driver of each of the eight kinds, each with its own reference sources and a kit MIM capacitor of its group's area as the plate, first with every select high and then with every select low. Beside them an M and an L driver of each kind, and M0 and L0, go through their plates' select sequences (M: GND, CM, REF, GND, CM, GND; L: REF, CM, GND, REF, CM, REF; M0 and L0 also through their Vaq moves), one-hot as the sequencer drives them, a level each 1.5625 us, with the boundary's edges on every select. The largest drain-source, gate-source and gate-drain voltage over every MOS of the bench is printed | allhigh_ref_current_na, alllow_ref_current_na, stress_vds_v, stress_vgs_v, stress_vgd_v |
 | logic | The sequencer's testbench in Icarus around the model's analog side with the ideal parameter file: exact codes over a 1024-step ramp and both rails, the four Vaq selects against the truth table in every conversion, one-hot selects, DONE and SMP timing, and resets released at seven offsets from a rising edge | failures, unknown_outputs |
 | logic_reset | The reset test in Icarus: power-up with every flop and RST_N unknown, resets asserted mid-frame and released near and away from a rising edge, and a pulse shorter than a cycle, counting unknown output bits at both edges | unknown_outputs |
 | flow | The sequencer through the stock OpenROAD flow on ihp-sg13g2, and its power with the activity of whole conversions (see below) | cells, cell_area_um2, violations, slack_slow_ns, slack_fast_ns, power_uw, power_slow_uw, power_fast_uw and their parts |
