@@ -3,7 +3,7 @@
 * Gates of the select decode
 * Every gate that drives a switch turns it off through short devices and on through a
 * 1 um long one, so a switch turns on several times slower than it turns off at every corner.
-* 0.3u/0.13u moves up to 4 um of switch gate (about 10 fF) and its 6 fF capacitor fast enough
+* 0.3u/0.13u moves up to 4 um of switch gate (about 10 fF) and its capacitor fast enough
 * that no edge of the steps bench passes more than 0.03 fC from one reference to another.
 * Each long NMOS has a 0.15u/0.13u device on the same input under it. At the fast corner
 * the kit's 0.15u/1u lv NMOS leaks 3.7 nA when off, against 0.29 nA at 0.13u and 0.12 nA
@@ -13,9 +13,16 @@
 * A select edge of 0.1 ns turns a long device off before its channel charge can drain to the
 * held side, so about 1 fC lands on each node beside it. A node pushed beyond a rail puts more
 * than 1.5 V across the device next to it, so every switch gate and every stack node that floats
-* beside a long device or under a select input carries a kit MIM capacitor to VSS: 10 fF on FOOT,
-* 7 fF on the NOR and NAND2 stack nodes and 6 fF on each switch gate. No node then leaves the
-* rails by more than 0.15 V. The MID node of bpdrv_nand2_pgate stays within that without one.
+* beside a long device or under a select input carries a kit MIM capacitor to VSS. No node then
+* leaves the rails by more than 0.16 V. The MID node of bpdrv_nand2_pgate stays within that
+* without one.
+* Every capacitor on a node that swings is charged from VDD at each plate move, so each is sized
+* to its own kick and no larger. FOOT keeps 10 fF, because it sets the largest Vds at the fast
+* corner. The stack nodes of the PMOS pull-ups are kicked only when two selects rise together,
+* which the sequencer never does, and take 4 fF (7 fF in bpdrv_nor3_ngate, whose long device
+* kicks two nodes). The NMOS stack node of bpdrv_nand2 takes 2 fF, the kit's smallest MIM. The
+* switch gates take 3.6 fF in the drivers of 4 units and fewer and 2 fF in the larger ones, whose
+* own switch gates already hold several fF.
 * A device holding FOOT at VDD would do the same, but the short NMOS under it would then leak
 * 0.29 nA in place of 0.12.
 * Each MIM has its first terminal on VSS, so the kit model's 55 mohm series resistor hangs on the
@@ -62,7 +69,7 @@ XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMPA Y A MID VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPB MID B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCM VSS MID cap_cmim w=2.2u l=2.2u
+XCM VSS MID cap_cmim w=1.6u l=1.6u
 .ends bpdrv_nor2_ngate
 
 * NMOS switch gate, high only while A, B and C are all low
@@ -84,7 +91,7 @@ XMPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMNA Y A MID VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCM VSS MID cap_cmim w=2.2u l=2.2u
+XCM VSS MID cap_cmim w=1.14u l=1.14u
 .ends bpdrv_nand2
 
 * Select decode, priority CM over REF over AQ, and the plate's lowest level as its rest
@@ -96,17 +103,13 @@ XCM VSS MID cap_cmim w=2.2u l=2.2u
 * loop, so any select state, known or not, gives one gate pattern.
 * Without their capacitors the switch gates of the small drivers are kicked 0.3 to 0.45 V
 * beyond a rail at their neighbours' edges (GCMN above VDD as GCMP rises, GREF and GGND below
-* VSS as SELREF falls, GCMP below VSS as SELCM falls). The larger drivers take the same 6 fF,
-* so the decode keeps one timing.
+* VSS as SELREF falls, GCMP below VSS as SELCM falls). Each driver places its own gate
+* capacitors, sized to its switches.
 .subckt bpdrv_decode_rcg SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS wf=0.3u
 XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XOG SELCM SELREF GGND VDD VSS bpdrv_nor2_ngate
-XCcmp VSS GCMP cap_cmim w=2u l=2u
-XCref VSS GREF cap_cmim w=2u l=2u
-XCcmn VSS GCMN cap_cmim w=2u l=2u
-XCgnd VSS GGND cap_cmim w=2u l=2u
 .ends bpdrv_decode_rcg
 
 * M0 has both Vaq and GND, so Vaq takes its select, enabled by GCMP like REF
@@ -117,11 +120,6 @@ XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XNA SELAQ GCMP AQB VDD VSS bpdrv_nand2
 XOA AQB SELREF GAQ VDD VSS bpdrv_nor2_ngate
 XOG SELCM SELREF SELAQ GGND VDD VSS bpdrv_nor3_ngate
-XCcmp VSS GCMP cap_cmim w=2u l=2u
-XCref VSS GREF cap_cmim w=2u l=2u
-XCcmn VSS GCMN cap_cmim w=2u l=2u
-XCaq VSS GAQ cap_cmim w=2u l=2u
-XCgnd VSS GGND cap_cmim w=2u l=2u
 .ends bpdrv_decode_m0
 
 .subckt bpdrv_decode_l0 SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS wf=0.3u
@@ -129,10 +127,6 @@ XIC SELCM GCMP VDD VSS bpdrv_inv_pgate
 XIN GCMP GCMN VDD VSS bpdrv_inv_ngate
 XNR SELREF GCMP GREF VDD VSS bpdrv_nand2_pgate wf={wf}
 XOA SELCM SELREF GAQ VDD VSS bpdrv_nor2_ngate
-XCcmp VSS GCMP cap_cmim w=2u l=2u
-XCref VSS GREF cap_cmim w=2u l=2u
-XCcmn VSS GCMN cap_cmim w=2u l=2u
-XCaq VSS GAQ cap_cmim w=2u l=2u
 .ends bpdrv_decode_l0
 
 * Switch to VREF, PMOS: full VGS at every corner, so sized for charge only
@@ -167,6 +161,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
 XR GREF BP VREF VDD bpdrv_sw_ref w=2.6u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=4u
 XG GGND BP VSS VSS bpdrv_sw_low w=1u
+XCcmp VSS GCMP cap_cmim w=1.14u l=1.14u
+XCref VSS GREF cap_cmim w=1.14u l=1.14u
+XCcmn VSS GCMN cap_cmim w=1.14u l=1.14u
+XCgnd VSS GGND cap_cmim w=1.14u l=1.14u
 .ends bpdrv_rcg_w32
 
 .subckt bpdrv_rcg_w16 SELREF SELCM SELGND BP VREF VCM VDD VSS
@@ -174,6 +172,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg
 XR GREF BP VREF VDD bpdrv_sw_ref w=1.3u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=2u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.5u
+XCcmp VSS GCMP cap_cmim w=1.14u l=1.14u
+XCref VSS GREF cap_cmim w=1.14u l=1.14u
+XCcmn VSS GCMN cap_cmim w=1.14u l=1.14u
+XCgnd VSS GGND cap_cmim w=1.14u l=1.14u
 .ends bpdrv_rcg_w16
 
 .subckt bpdrv_rcg_w8 SELREF SELCM SELGND BP VREF VCM VDD VSS
@@ -181,6 +183,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.65u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=1u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.3u
+XCcmp VSS GCMP cap_cmim w=1.14u l=1.14u
+XCref VSS GREF cap_cmim w=1.14u l=1.14u
+XCcmn VSS GCMN cap_cmim w=1.14u l=1.14u
+XCgnd VSS GGND cap_cmim w=1.14u l=1.14u
 .ends bpdrv_rcg_w8
 
 .subckt bpdrv_rcg_w4 SELREF SELCM SELGND BP VREF VCM VDD VSS
@@ -188,6 +194,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.4u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.5u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
+XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
+XCref VSS GREF cap_cmim w=1.5u l=1.5u
+XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
+XCgnd VSS GGND cap_cmim w=1.5u l=1.5u
 .ends bpdrv_rcg_w4
 
 * Two units and one unit: minimum devices already settle in nanoseconds
@@ -196,6 +206,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.3u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
+XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
+XCref VSS GREF cap_cmim w=1.5u l=1.5u
+XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
+XCgnd VSS GGND cap_cmim w=1.5u l=1.5u
 .ends bpdrv_rcg_w2
 
 .subckt bpdrv_rcg_w1 SELREF SELCM SELGND BP VREF VCM VDD VSS
@@ -203,6 +217,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
+XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
+XCref VSS GREF cap_cmim w=1.5u l=1.5u
+XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
+XCgnd VSS GGND cap_cmim w=1.5u l=1.5u
 .ends bpdrv_rcg_w1
 
 * Dummy M0: REF, CM, AQ and GND
@@ -212,6 +230,11 @@ XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
 XA GAQ BP VAQ VSS bpdrv_sw_low w=0.15u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
+XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
+XCref VSS GREF cap_cmim w=1.5u l=1.5u
+XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
+XCaq VSS GAQ cap_cmim w=1.5u l=1.5u
+XCgnd VSS GGND cap_cmim w=1.5u l=1.5u
 .ends bpdrv_m0
 
 * Dummy L0: REF, CM and AQ
@@ -220,4 +243,8 @@ XD SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS bpdrv_decode_l0 wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
 XA GAQ BP VAQ VSS bpdrv_sw_low w=0.15u
+XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
+XCref VSS GREF cap_cmim w=1.5u l=1.5u
+XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
+XCaq VSS GAQ cap_cmim w=1.5u l=1.5u
 .ends bpdrv_l0
