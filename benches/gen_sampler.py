@@ -10,7 +10,9 @@ FRAME = 16 * PERIOD
 FIRST_FRAME = 1e-6
 TRACK = 5.5 * PERIOD
 # Differential levels in units of VREF, each far from the one before
-LEVELS = [-1.0, 1.0, -0.5, 0.5, -0.75, 0.25, -0.25, 0.75, 0.0]
+# Five levels give the cubic one degree of freedom to spare; the held values are smooth in the
+# input to a few uV, and each level costs a whole frame of the 28 drivers.
+LEVELS = [-1.0, 1.0, -0.5, 0.5, 0.0]
 
 # Times after SMP falls: the held value at the D9 comparison with the plates at reset,
 # the plates set to the level's final state when D9 is registered, and the droop from
