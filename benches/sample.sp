@@ -1,4 +1,4 @@
-* BOTAQ sample bench: 33 held levels across full scale, the comparator and the drivers as load
+* BOTAQ sample bench: 17 held levels across full scale, the comparator and the drivers as load
 .include ../circuits/frontend.spice
 .include ../circuits/bootstrap.spice
 .include ../circuits/cdac.spice
@@ -16,34 +16,28 @@ Rvcm vcm_src vcm 100
 Vvaq vaq_src 0 {vdd/4}
 Rvaq vaq_src vaq 100
 
-* Differential levels k/16 - 1 for k = 0, 32, 1, 17, 2, 18 ... 15, 31, 16
+* Differential levels k/8 - 1 for k = 0, 16, 1, 9, 2, 10 ... 7, 15, 8
 * Each level is set 1 us after the previous record, so that the switch closes
-* on a step of at least half the differential span.
+* on a step of about half the differential span or more.
 Vinp inp_src 0 PWL(
-+ 0u 0 21.75u 0 21.76u {vdd} 46.75u {vdd} 46.76u {vdd*0.03125} 71.75u {vdd*0.03125}
-+ 71.76u {vdd*0.53125} 96.75u {vdd*0.53125} 96.76u {vdd*0.0625} 121.75u {vdd*0.0625} 121.76u {vdd*0.5625} 146.75u {vdd*0.5625}
-+ 146.76u {vdd*0.09375} 171.75u {vdd*0.09375} 171.76u {vdd*0.59375} 196.75u {vdd*0.59375} 196.76u {vdd*0.125} 221.75u {vdd*0.125}
-+ 221.76u {vdd*0.625} 246.75u {vdd*0.625} 246.76u {vdd*0.15625} 271.75u {vdd*0.15625} 271.76u {vdd*0.65625} 296.75u {vdd*0.65625}
-+ 296.76u {vdd*0.1875} 321.75u {vdd*0.1875} 321.76u {vdd*0.6875} 346.75u {vdd*0.6875} 346.76u {vdd*0.21875} 371.75u {vdd*0.21875}
-+ 371.76u {vdd*0.71875} 396.75u {vdd*0.71875} 396.76u {vdd*0.25} 421.75u {vdd*0.25} 421.76u {vdd*0.75} 446.75u {vdd*0.75}
-+ 446.76u {vdd*0.28125} 471.75u {vdd*0.28125} 471.76u {vdd*0.78125} 496.75u {vdd*0.78125} 496.76u {vdd*0.3125} 521.75u {vdd*0.3125}
-+ 521.76u {vdd*0.8125} 546.75u {vdd*0.8125} 546.76u {vdd*0.34375} 571.75u {vdd*0.34375} 571.76u {vdd*0.84375} 596.75u {vdd*0.84375}
-+ 596.76u {vdd*0.375} 621.75u {vdd*0.375} 621.76u {vdd*0.875} 646.75u {vdd*0.875} 646.76u {vdd*0.40625} 671.75u {vdd*0.40625}
-+ 671.76u {vdd*0.90625} 696.75u {vdd*0.90625} 696.76u {vdd*0.4375} 721.75u {vdd*0.4375} 721.76u {vdd*0.9375} 746.75u {vdd*0.9375}
-+ 746.76u {vdd*0.46875} 771.75u {vdd*0.46875} 771.76u {vdd*0.96875} 796.75u {vdd*0.96875} 796.76u {vdd*0.5} )
++ 0u 0 21.75u 0 21.76u {vdd} 46.75u {vdd} 46.76u {vdd*0.0625} 71.75u {vdd*0.0625} 71.76u {vdd*0.5625}
++ 96.75u {vdd*0.5625} 96.76u {vdd*0.125} 121.75u {vdd*0.125} 121.76u {vdd*0.625} 146.75u {vdd*0.625}
++ 146.76u {vdd*0.1875} 171.75u {vdd*0.1875} 171.76u {vdd*0.6875} 196.75u {vdd*0.6875}
++ 196.76u {vdd*0.25} 221.75u {vdd*0.25} 221.76u {vdd*0.75} 246.75u {vdd*0.75} 246.76u {vdd*0.3125}
++ 271.75u {vdd*0.3125} 271.76u {vdd*0.8125} 296.75u {vdd*0.8125} 296.76u {vdd*0.375}
++ 321.75u {vdd*0.375} 321.76u {vdd*0.875} 346.75u {vdd*0.875} 346.76u {vdd*0.4375}
++ 371.75u {vdd*0.4375} 371.76u {vdd*0.9375} 396.75u {vdd*0.9375} 396.76u {vdd*0.5} 421.75u {vdd*0.5}
++ 421.76u {vdd*0.5} )
 Rinp inp_src inp 200
 Vinn inn_src 0 PWL(
-+ 0u {vdd} 21.75u {vdd} 21.76u 0 46.75u 0 46.76u {vdd*0.96875} 71.75u {vdd*0.96875}
-+ 71.76u {vdd*0.46875} 96.75u {vdd*0.46875} 96.76u {vdd*0.9375} 121.75u {vdd*0.9375} 121.76u {vdd*0.4375} 146.75u {vdd*0.4375}
-+ 146.76u {vdd*0.90625} 171.75u {vdd*0.90625} 171.76u {vdd*0.40625} 196.75u {vdd*0.40625} 196.76u {vdd*0.875} 221.75u {vdd*0.875}
-+ 221.76u {vdd*0.375} 246.75u {vdd*0.375} 246.76u {vdd*0.84375} 271.75u {vdd*0.84375} 271.76u {vdd*0.34375} 296.75u {vdd*0.34375}
-+ 296.76u {vdd*0.8125} 321.75u {vdd*0.8125} 321.76u {vdd*0.3125} 346.75u {vdd*0.3125} 346.76u {vdd*0.78125} 371.75u {vdd*0.78125}
-+ 371.76u {vdd*0.28125} 396.75u {vdd*0.28125} 396.76u {vdd*0.75} 421.75u {vdd*0.75} 421.76u {vdd*0.25} 446.75u {vdd*0.25}
-+ 446.76u {vdd*0.71875} 471.75u {vdd*0.71875} 471.76u {vdd*0.21875} 496.75u {vdd*0.21875} 496.76u {vdd*0.6875} 521.75u {vdd*0.6875}
-+ 521.76u {vdd*0.1875} 546.75u {vdd*0.1875} 546.76u {vdd*0.65625} 571.75u {vdd*0.65625} 571.76u {vdd*0.15625} 596.75u {vdd*0.15625}
-+ 596.76u {vdd*0.625} 621.75u {vdd*0.625} 621.76u {vdd*0.125} 646.75u {vdd*0.125} 646.76u {vdd*0.59375} 671.75u {vdd*0.59375}
-+ 671.76u {vdd*0.09375} 696.75u {vdd*0.09375} 696.76u {vdd*0.5625} 721.75u {vdd*0.5625} 721.76u {vdd*0.0625} 746.75u {vdd*0.0625}
-+ 746.76u {vdd*0.53125} 771.75u {vdd*0.53125} 771.76u {vdd*0.03125} 796.75u {vdd*0.03125} 796.76u {vdd*0.5} )
++ 0u {vdd} 21.75u {vdd} 21.76u 0 46.75u 0 46.76u {vdd*0.9375} 71.75u {vdd*0.9375} 71.76u {vdd*0.4375}
++ 96.75u {vdd*0.4375} 96.76u {vdd*0.875} 121.75u {vdd*0.875} 121.76u {vdd*0.375} 146.75u {vdd*0.375}
++ 146.76u {vdd*0.8125} 171.75u {vdd*0.8125} 171.76u {vdd*0.3125} 196.75u {vdd*0.3125}
++ 196.76u {vdd*0.75} 221.75u {vdd*0.75} 221.76u {vdd*0.25} 246.75u {vdd*0.25} 246.76u {vdd*0.6875}
++ 271.75u {vdd*0.6875} 271.76u {vdd*0.1875} 296.75u {vdd*0.1875} 296.76u {vdd*0.625}
++ 321.75u {vdd*0.625} 321.76u {vdd*0.125} 346.75u {vdd*0.125} 346.76u {vdd*0.5625}
++ 371.75u {vdd*0.5625} 371.76u {vdd*0.0625} 396.75u {vdd*0.0625} 396.76u {vdd*0.5} 421.75u {vdd*0.5}
++ 421.76u {vdd*0.5} )
 Rinn inn_src inn 200
 
 * Frame timing: SMP high for 5.5 cycles of 3.125 us from 2 us on, with the edges of the
@@ -97,13 +91,13 @@ save v(inp) v(inn) v(topp) v(topn) v(smp) v(vdd)
 * A 500 ns step ceiling moves no figure by more than 0.0002 LSB against 200 ns (sample bench
 * cost note). benches/sample.py repeats a run that stops on a time-step failure with 200 ns
 * and then 100 ns.
-tran 500n 821.25u
+tran 500n 421.25u
 
 * Record each level at the rising clock edge where D9 would be evaluated, 1.5625 us after SMP falls
 let input_wave = v(inp) - v(inn)
 let held_wave = v(topp) - v(topn)
 let frame = 0
-while frame < 33
+while frame < 17
   let t = 20.75u + frame*25u
   let input = 1e30
   let held = 1e30

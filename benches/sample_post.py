@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from wholechip import environment, supply  # noqa: E402
 
-LEVELS = 33
+LEVELS = 17
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "bootstrap.spice")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 

@@ -29,7 +29,7 @@ PORTS = {"vin": "inp", "vout": "topp", "smp": "smp", "vdd": "vdd", "vss": None}
 
 def levels():
     """Held values on a line plus a bow orthogonal to it, so the deviation is known exactly."""
-    inputs = np.linspace(-1.2, 1.2, 33)
+    inputs = np.linspace(-1.2, 1.2, sample_post.LEVELS)
     bow = 2e-3 * (inputs**2 - np.mean(inputs**2))
     held = 0.98 * inputs + 1e-3 + bow
     return inputs, held, float(np.max(np.abs(bow)))
