@@ -138,10 +138,11 @@ crossings: all
 	$(PYTHON) crossings/run.py
 	$(PYTHON) doc/crossings.py build/crossings
 
+# signoff gives each bench one core, so each bench runs its ngspice processes one at a time
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  BOTAQ_BENCH_JOBS=1 $(SIGNOFF) run $$config || exit 1; \
 	done
 
 test: all unit logic logic-reset model-test signoff

@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 3.125e-6
@@ -33,6 +34,24 @@ Rvcm vcm_src vcm 100
 Vvaq vaq_src 0 {vdd/4}
 Rvaq vaq_src vaq 100
 """
+
+
+def run_limit():
+    """How many ngspice runs one bench may have going at once.
+
+    The convert, model and hold benches start their runs side by side. signoff counts each
+    bench as one core, so CI sets BOTAQ_BENCH_JOBS=1 and the machine's load stays at its core
+    count: oversubscribed two to two and a half times, every run took 7 to 14 % more CPU time.
+    """
+    value = os.environ.get("BOTAQ_BENCH_JOBS", "")
+    if not value:
+        return 64
+    if not value.isdigit() or int(value) < 1:
+        raise SystemExit(f"BOTAQ_BENCH_JOBS={value} is not a positive whole number")
+    return int(value)
+
+
+RUNNING = threading.BoundedSemaphore(run_limit())
 
 
 def environment(name):
@@ -123,7 +142,7 @@ def run(folder, name, body, steps=None, top=True):
         deck = f"* BOTAQ {name}\n.include {header}\n.include {netlist}\n{levels}\n{body(step)}.end\n"
         (folder / f"{name}.sp").write_text(deck)
         log_path = folder / f"ngspice{attempt}.log"
-        with open(log_path, "w") as log:
+        with RUNNING, open(log_path, "w") as log:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         text = log_path.read_text(errors="replace")
         if done.returncode == 0 and not SPICE_ERROR.search(text):

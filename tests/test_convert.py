@@ -32,3 +32,16 @@ def test_frames_follow_the_reset_one_frame_apart():
     assert convert.frame_start(0) == pytest.approx(18 * PERIOD)
     assert convert.frame_start(3) - convert.frame_start(2) == pytest.approx(16 * PERIOD)
     assert convert.stop_time(4) == pytest.approx(convert.frame_start(4) + convert.TAIL)
+
+
+def test_bench_run_limit(monkeypatch):
+    print("the number of ngspice runs a bench keeps going at once")
+    import wholechip
+    monkeypatch.delenv("BOTAQ_BENCH_JOBS", raising=False)
+    assert wholechip.run_limit() == 64
+    monkeypatch.setenv("BOTAQ_BENCH_JOBS", "1")
+    assert wholechip.run_limit() == 1
+    for value in ("0", "two", "-1"):
+        monkeypatch.setenv("BOTAQ_BENCH_JOBS", value)
+        with pytest.raises(SystemExit):
+            wholechip.run_limit()
