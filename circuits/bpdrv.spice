@@ -21,8 +21,10 @@
 * corner. The stack nodes of the PMOS pull-ups are kicked only when two selects rise together,
 * which the sequencer never does, and take 4 fF (7 fF in bpdrv_nor3_ngate, whose long device
 * kicks two nodes). The NMOS stack node of bpdrv_nand2 takes 2 fF, the kit's smallest MIM. The
-* switch gates take 3.6 fF in the drivers of 4 units and fewer and 2 fF in the larger ones, whose
-* own switch gates already hold several fF.
+* switch gates take 2 fF in the 16 and 32 unit drivers, whose own switch gates already hold
+* several fF, and 6 fF in the smaller ones. With 2 fF in the 8 unit driver, or 3.6 fF in the 4
+* unit one, the plate rose up to 0.17 V above VDD in the whole circuit at the fast corner, 1.48
+* to 1.49 V across its GND switch, as its REF gate was kicked towards off.
 * A device holding FOOT at VDD would do the same, but the short NMOS under it would then leak
 * 0.29 nA in place of 0.12.
 * Each MIM has its first terminal on VSS, so the kit model's 55 mohm series resistor hangs on the
@@ -183,10 +185,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.65u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=1u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.3u
-XCcmp VSS GCMP cap_cmim w=1.14u l=1.14u
-XCref VSS GREF cap_cmim w=1.14u l=1.14u
-XCcmn VSS GCMN cap_cmim w=1.14u l=1.14u
-XCgnd VSS GGND cap_cmim w=1.14u l=1.14u
+XCcmp VSS GCMP cap_cmim w=2u l=2u
+XCref VSS GREF cap_cmim w=2u l=2u
+XCcmn VSS GCMN cap_cmim w=2u l=2u
+XCgnd VSS GGND cap_cmim w=2u l=2u
 .ends bpdrv_rcg_w8
 
 .subckt bpdrv_rcg_w4 SELREF SELCM SELGND BP VREF VCM VDD VSS
@@ -194,10 +196,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.4u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.5u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
-XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
-XCref VSS GREF cap_cmim w=1.5u l=1.5u
-XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
-XCgnd VSS GGND cap_cmim w=1.5u l=1.5u
+XCcmp VSS GCMP cap_cmim w=2u l=2u
+XCref VSS GREF cap_cmim w=2u l=2u
+XCcmn VSS GCMN cap_cmim w=2u l=2u
+XCgnd VSS GGND cap_cmim w=2u l=2u
 .ends bpdrv_rcg_w4
 
 * Two units and one unit: minimum devices already settle in nanoseconds
@@ -206,10 +208,10 @@ XD SELREF SELCM SELGND GREF GCMN GCMP GGND VDD VSS bpdrv_decode_rcg wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.3u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
-XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
-XCref VSS GREF cap_cmim w=1.5u l=1.5u
-XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
-XCgnd VSS GGND cap_cmim w=1.5u l=1.5u
+XCcmp VSS GCMP cap_cmim w=2u l=2u
+XCref VSS GREF cap_cmim w=2u l=2u
+XCcmn VSS GCMN cap_cmim w=2u l=2u
+XCgnd VSS GGND cap_cmim w=2u l=2u
 .ends bpdrv_rcg_w2
 
 .subckt bpdrv_rcg_w1 SELREF SELCM SELGND BP VREF VCM VDD VSS
@@ -230,11 +232,11 @@ XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
 XA GAQ BP VAQ VSS bpdrv_sw_low w=0.15u
 XG GGND BP VSS VSS bpdrv_sw_low w=0.15u
-XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
-XCref VSS GREF cap_cmim w=1.5u l=1.5u
-XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
-XCaq VSS GAQ cap_cmim w=1.5u l=1.5u
-XCgnd VSS GGND cap_cmim w=1.5u l=1.5u
+XCcmp VSS GCMP cap_cmim w=2u l=2u
+XCref VSS GREF cap_cmim w=2u l=2u
+XCcmn VSS GCMN cap_cmim w=2u l=2u
+XCaq VSS GAQ cap_cmim w=2u l=2u
+XCgnd VSS GGND cap_cmim w=2u l=2u
 .ends bpdrv_m0
 
 * Dummy L0: REF, CM and AQ
@@ -243,8 +245,8 @@ XD SELREF SELCM SELAQ GREF GCMN GCMP GAQ VDD VSS bpdrv_decode_l0 wf=0.15u
 XR GREF BP VREF VDD bpdrv_sw_ref w=0.15u
 XC GCMN GCMP BP VCM VDD VSS bpdrv_sw_cm w=0.15u
 XA GAQ BP VAQ VSS bpdrv_sw_low w=0.15u
-XCcmp VSS GCMP cap_cmim w=1.5u l=1.5u
-XCref VSS GREF cap_cmim w=1.5u l=1.5u
-XCcmn VSS GCMN cap_cmim w=1.5u l=1.5u
-XCaq VSS GAQ cap_cmim w=1.5u l=1.5u
+XCcmp VSS GCMP cap_cmim w=2u l=2u
+XCref VSS GREF cap_cmim w=2u l=2u
+XCcmn VSS GCMN cap_cmim w=2u l=2u
+XCaq VSS GAQ cap_cmim w=2u l=2u
 .ends bpdrv_l0
