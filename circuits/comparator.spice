@@ -104,7 +104,8 @@ XCKR CKR VSS cap_cmim w=1.8u l=1.8u
 * these, CK lifted TL to 2.36 V and pulled TF to -0.46 V at the fast corner, and the OUTN
 * and OUTP edges pushed DR1 and DS1 below VSS and XP and XN above VDD. The clock gate's
 * stack floats once RDY has fallen, and the falling clock pulled GX to -0.2 V at 1.32 V
-* and 0 C, 1.52 V across XMGN1.
+* and 0 C, 1.52 V across XMGN1. GX and GY are one node while EN is high, and each is
+* charged to VDD less a threshold once RDY falls, so GX alone carries a capacitor.
 XCTL TL VSS cap_cmim w=2.6u l=2.6u
 XCTF TF VSS cap_cmim w=4u l=4u
 XCDR DR1 VSS cap_cmim w=1.8u l=1.8u
@@ -112,7 +113,6 @@ XCDS DS1 VSS cap_cmim w=1.8u l=1.8u
 XCXP XP VSS cap_cmim w=1.8u l=1.8u
 XCXN XN VSS cap_cmim w=1.8u l=1.8u
 XCGX GX VSS cap_cmim w=1.8u l=1.8u
-XCGY GY VSS cap_cmim w=1.8u l=1.8u
 
 * Estimated wiring of the internal nodes
 CWDIP DIP VSS 1f

@@ -153,6 +153,22 @@ reaches -0.13 V as CLK falls at ss, 1.32 V, 0 C (-0.15 V before), so XMRP
 sees 1.447 V. If you resize a device on CK, CKB, CKR or RDY, check these
 three again.
 
+## The clock gate's stack
+
+The frames bench, which saves every comparator node through six whole
+conversions, found one more case that the comparator deck had missed. Once
+RDY has fallen, the clock gate's NMOS stack (XMGN1 to XMGN3) floats between
+CKB and VSS, and the falling clock pulls its top node GX below VSS through
+XMGN1's gate. At typical transistors with 1.32 V and 0 C, GX reached
+-0.2 V and XMGN1 saw 1.519 V from drain to source (`signoff sim
+signoff/botaq.toml frames --corner typical,slow,fast`, extracted front end,
+2026-12-26). A 5 fF MIM capacitor on GX (1.8u by 1.8u) now holds it. GY,
+below XMGN2, is one node with GX while EN is high, and it takes no capacitor
+of its own, because each capacitor here is charged to VDD less a threshold
+once RDY falls, every cycle: the pair cost about 3 nW at the fast corner. In
+the frames bench the comparator's largest device voltage is then 1.43 V at
+the fast corner.
+
 ## Commands
 
 You can repeat the comparator bench figures with these commands:
