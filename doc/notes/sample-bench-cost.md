@@ -73,3 +73,19 @@ is simulated but not what is held. Every held level moved by at most
 model bench, whose block runs include the sampler deck, took 171 s of CPU
 time at typical with the drivers in that deck, and its SNDR moved from 60.505
 to 60.503 dB.
+
+## Fewer levels
+
+The clean-clone `.ci/run` at commit f5ca5fd, the first with the drivers in
+both decks, the fourth stress corner and the capacitors of the stress repairs,
+took 171.7 CPU-minutes, over the budget of 150 (note on the CI CPU budget).
+The sample bench ran nine times in it, so it now samples 17 levels
+(k/8 - 1 for k = 0 to 16, in the same far-apart order) instead of 33, and
+the model's sampler deck fits its cubic on five levels (-1, +1, -0.5, +0.5
+and 0 of VREF) instead of nine. This is a departure from the plan's 33
+levels, made for CPU time only. At the typical corner the sample bench gave
+0.01394 LSB against 0.01485 LSB with 33 levels (both extracted front end,
+`signoff sim signoff/botaq.toml sample --corner typical`), so the line
+deviation is still set by the bootstrap's smooth nonlinearity and not by
+the count of levels. The model bench's SNDR at the slow corner was
+60.266 dB with five levels against 60.264 dB with nine.
