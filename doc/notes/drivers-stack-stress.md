@@ -157,6 +157,28 @@ whose 56 capacitors of 10 fF set the largest Vds at the fast corner, or from
 the stack nodes of the NOR pull-ups, whose kick comes only from the
 every-select-high phase of the bench.
 
+## What is kept
+
+The clean-clone `.ci/run` at commit f5ca5fd, with the uniform capacitors and
+the comparator's clock-gate capacitors on GX and GY, gave 0.3495 uW at the
+fast corner, 0.5 nW inside the own budget, so part of the trim is kept. The
+frames bench then showed what the drivers bench alone does not: with 2 fF on
+the switch gates of the 8 unit driver, or 3.6 fF on those of the 4 unit one,
+a plate rose up to 0.17 V above VDD at the fast corner when its REF gate was
+kicked towards off, 1.48 to 1.49 V across its GND switch. The drivers of 8
+units and fewer therefore keep 6 fF on every switch gate. The 16 and 32 unit
+drivers take 2 fF, the NOR2 stack node 4 fF and the M0 NAND2 stack node 2 fF,
+and GX alone carries a capacitor in the comparator. With that, at commit
+d29d452 and a5ca982 (`signoff sim signoff/botaq.toml convert --corner fast`
+and `frames --corner slow,fast`, extracted front end, 2026-12-26), the
+converting power at the fast corner is 0.3429 uW, the drivers bench's largest
+voltage is 1.463 V (ss, 1.32 V, 0 C), and the frames bench's largest is
+1.479 V at the fast corner and 1.485 V at ss, 1.32 V, 0 C, on the GND switch
+of a 32 unit plate that rises above VDD. Both margins are thin, 7 nW and
+15 mV. The plate's rise above VDD, not a stack node, now sets the largest
+device voltage, so the next step is the REF gate's hold while a neighbour's
+edge couples through the array.
+
 ## Operating point
 
 With the capacitors' PLUS terminal on the stack node, the settle bench's
