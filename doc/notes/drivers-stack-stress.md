@@ -173,11 +173,12 @@ d29d452 and a5ca982 (`signoff sim signoff/botaq.toml convert --corner fast`
 and `frames --corner slow,fast`, extracted front end, 2026-12-26), the
 converting power at the fast corner is 0.3429 uW, the drivers bench's largest
 voltage is 1.463 V (ss, 1.32 V, 0 C), and the frames bench's largest is
-1.479 V at the fast corner and 1.485 V at ss, 1.32 V, 0 C, on the GND switch
-of a 32 unit plate that rises above VDD. Both margins are thin, 7 nW and
-15 mV. The plate's rise above VDD, not a stack node, now sets the largest
-device voltage, so the next step is the REF gate's hold while a neighbour's
-edge couples through the array.
+1.479 V at the fast corner, on the GND switch of a 32 unit plate that rises
+above VDD, and 1.482 V at ss, 1.32 V, 0 C, on a bootstrap's plate-side
+T-switch device (the drivers' largest there is 1.481 V). Both margins are
+thin, 7 nW and 18 mV. A plate's rise above VDD, not a stack node, now sets
+the drivers' largest device voltage, so the next step is the REF gate's hold
+while a neighbour's edge couples through the array.
 
 ## Operating point
 
