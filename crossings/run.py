@@ -17,7 +17,7 @@ CONFIG = pathlib.Path("crossings/crossings.toml")
 # options. model runs five ngspice processes a corner, and convert two long ones beside the
 # model's five short block runs, so they take fewer jobs.
 BENCHES = (
-    ("comparator", 8, ["--at", "dcm=0.0"]),
+    ("comparator", 8, ["--at", "dcm=0.0", "--at", "timed=1"]),
     ("drivers", 8, []),
     ("settle", 8, []),
     ("steps", 8, []),

@@ -38,3 +38,16 @@ def test_main_needs_dcm(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DCM", raising=False)
     with pytest.raises(SystemExit):
         comparator.main()
+
+
+def test_timing_is_asked_for_with_a_parameter(monkeypatch):
+    print("timed=1 asks for the timing runs, anything but 0 or 1 fails")
+    monkeypatch.delenv("SIGNOFF_TIMED", raising=False)
+    assert comparator.timed() is False
+    monkeypatch.setenv("SIGNOFF_TIMED", "1")
+    assert comparator.timed() is True
+    monkeypatch.setenv("SIGNOFF_TIMED", "0.0")
+    assert comparator.timed() is False
+    monkeypatch.setenv("SIGNOFF_TIMED", "yes")
+    with pytest.raises(SystemExit):
+        comparator.timed()
