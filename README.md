@@ -31,11 +31,11 @@ VINN ->| bootstrap |-- TOPN -- array N: M 32 16 8 4 2 1 1, L the same |
 
 Every figure below was printed by the whole `signoff run signoff/botaq.toml`
 and `signoff run signoff/frontend.toml` at the end of one `.ci/run` on a clean
-clone at commit 9eaabe9, made on 2026-12-25 with an empty HOME. Both
-configurations ended `SIGNOFF PASS`. The run before it, at commit d7565c4
-(the same circuits and decks; the commits between share one helper of two
-benches and write documents), printed every figure equal. The front end (both bootstraps and both
-arrays) is drawn, and every bench that holds it simulates its extracted layout
+clone at commit d43821c, made on 2026-12-26 with an empty HOME. Both
+configurations ended `SIGNOFF PASS`. The commits after it change documents,
+the front-end picture and `signoff/pending`, whose two lines are the
+project's own (listed below). The front end (both bootstraps and both arrays)
+is drawn, and every bench that holds it simulates its extracted layout
 (capacitance only). The comparator and the drivers are simulated from their
 schematics with estimated wire loads, which is why signoff labels the rows of
 botaq.toml "met on the schematic". Rows judged on the real-number model are
@@ -46,29 +46,33 @@ design's.
 |---|---|---|---|
 | Convert, monotonic | 1 | 1, 1, 1 | extracted front end |
 | Convert, distance from the fitted line | at most 3 LSB | 0, 0, 0.43 LSB | extracted front end |
-| Sample linearly | at most 0.5 LSB | 0.013, 0.021, 0.040 LSB | extracted front end |
+| Sample linearly, 17 levels | at most 0.5 LSB | 0.014, 0.021, 0.038 LSB | extracted front end |
 | Hold droop, rail inputs | at most 1 LSB | 0.35 LSB (fast only) | extracted front end |
 | Hold budget (own) | at most 0.5 LSB | 0.35 LSB (fast only) | extracted front end |
-| Comparator offset sigma, 40 samples | at most 3 mV (stretch 2 mV) | 1.40, 1.37, 1.34 mV at VCM - VREF/32, VCM, VCM + VREF/32 (typical only) | schematic |
-| Comparator offset sigma at slow and fast, 40 samples (own) | at most 3 mV | slow 1.34, 1.31 mV; fast 1.73, 1.54 mV, at VCM - VREF/32 and VCM | schematic |
+| Comparator offset sigma, 40 samples | at most 3 mV (stretch 2 mV) | 1.45, 1.41, 1.37 mV at VCM - VREF/32, VCM, VCM + VREF/32 (typical only) | schematic |
+| Comparator offset sigma at slow and fast, 40 samples (own) | at most 3 mV | slow 1.37, 1.31 mV; fast 1.81, 1.61 mV, at VCM - VREF/32 and VCM | schematic |
 | DAC DNL, RMS mid-scale, 500 draws | at most 0.25 LSB | 0.086, 0.085, 0.086 LSB | model |
-| SNDR, -0.5 dBFS at 2039/4096 fs | at least 57 dB (stretch 59 dB) | 60.51, 60.21, 60.27 dB | model |
-| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.138 uW (typical only) | extracted front end |
-| Power at the fast corner (own) | at most 0.35 uW | 0.320 uW (fast only) | extracted front end |
+| SNDR, -0.5 dBFS at 2039/4096 fs | at least 57 dB (stretch 59 dB) | 60.50, 60.27, 60.22 dB | model |
+| Power from VDD, VREF, VCM and VAQ | at most 0.5 uW | 0.159 uW (typical only) | extracted front end |
+| Power at the fast corner (own) | at most 0.35 uW | 0.343 uW (fast only) | extracted front end |
 | Model against transistors, eight DC inputs | at most 1 LSB | 1, 0, 1 LSB | model and extracted front end |
 | Sequencer bench against the model | 0 failures | 0 | logic |
 | Sequencer reset test | 0 unknown outputs | 0 | logic |
 | Sequencer flow: violations, slack at slow and fast Liberty, 5 % derate | 0, at least 0 ns | 0, 0.287 ns, 0.122 ns | routed sequencer |
-| Comparator common-mode move at D1 and D0 (own) | at most 33.75 mV | 3.97, 3.49, 4.45 mV | extracted front end |
+| Comparator common-mode move at D1 and D0 (own) | at most 33.75 mV | 3.96, 3.49, 4.45 mV | extracted front end |
 | Consecutive frames: code difference of equal inputs after different histories (own) | at most 1 LSB | 0, 0, 0 LSB | extracted front end |
 | Consecutive frames: +1.05 and -1.05 FS missing code 1023 or 0 (own) | 0 | 0, 0, 0 | extracted front end |
-| DAC settling after D9 (own) | at most 0.25 LSB | 0.048, 0.044, 0.060 LSB | extracted front end |
+| Device stress over six frames, every MOS of the bootstraps, drivers and comparator: largest drain-source, gate-source, gate-drain voltage (own) | at most 1.5 V each | 1.340, 1.314, 1.342 V; 1.200, 1.200, 1.232 V; 1.479, 1.437, 1.479 V | extracted front end |
+| The same at the slow corner with 1.32 V and 0 C (own) | at most 1.5 V each | 1.482, 1.449, 1.481 V | extracted front end |
+| Driver stress through the plates' select sequences, largest drain-source, gate-source, gate-drain voltage (own) | at most 1.5 V each | 1.335, 1.310, 1.336 V; 1.207, 1.205, 1.224 V; 1.461, 1.418, 1.441 V | schematic |
+| The same at the slow corner with 1.32 V and 0 C (own) | at most 1.5 V each | 1.458, 1.445, 1.463 V | schematic |
+| DAC settling after D9 (own) | at most 0.25 LSB | 0.048, 0.044, 0.059 LSB | extracted front end |
 | Switching-table steps (own) | at most 0.25 LSB | 0.047, 0.040, 0.080 LSB | extracted front end |
-| Shoot-through charge at any move or plate reset (own) | at most 1 fC | 0.034, 0.001, 0.047 fC | extracted front end |
-| Driver reference current, every select high (own) | at most 100 nA | 0.031, 0.087, 1.21 nA | schematic |
+| Shoot-through charge at any move or plate reset (own) | at most 1 fC | 0.025, 0.002, 0.023 fC | extracted front end |
+| Driver reference current, every select high (own) | at most 100 nA | 0.127, 0.061, 1.23 nA | schematic |
 | Driver reference current, every select low (own) | at most 100 nA | 0.098, 0.003, 3.72 nA | schematic |
-| Bootstrap devices: largest drain-source, gate-source, gate-drain voltage (own) | at most 1.5 V each | 1.292, 1.240, 1.240 V; 1.245, 1.115, 1.114 V; 1.366, 1.366, 1.365 V | extracted front end |
-| Front end: DRC errors, LVS | 0, match | 0, match (316 devices, 35 ports) | layout |
+| Bootstrap devices in the sample bench: largest drain-source, gate-source, gate-drain voltage (own) | at most 1.5 V each | 1.266, 1.136, 1.394 V; 1.266, 1.133, 1.394 V; 1.275, 1.133, 1.407 V | extracted front end |
+| Front end: DRC errors, LVS | 0, match | 0, match (318 devices, 35 ports) | layout |
 | Front end: LU.b distance (own) | at most 20 um | 2.62 um | layout |
 | Front end: wide-metal spacing (own) | 0 places | 0 | layout |
 
@@ -79,16 +83,16 @@ plots, and `doc/crossings.md` holds the same benches at eight more corners.
 The comparator is held at VCM and at VCM plus and minus VREF/32, because the
 common mode of the last two decisions moves. The convert bench measures that
 move at 3.5 to 4.5 mV, far inside VREF/32 (33.75 mV at the lowest VREF), and
-the offset sigma changes by at most 0.07 mV over the three common modes at
-the typical corner. At 0.6 mV of overdrive the comparator decides in 20.0 to
-25.7 ns over the 120 runs at the typical corner, 26.8 to 33.0 ns over the 80
-at slow and 19.2 to 21.4 ns over the 80 at fast.
+the offset sigma changes by at most 0.08 mV over the three common modes at
+the typical corner. At 0.6 mV of overdrive the nominal comparator decides in
+22.6, 32.1 and 20.6 ns at the typical, slow and fast corners (the model's
+block runs). The mismatch samples search their trip points only.
 
 The eight convert inputs give codes 18, 159, 300, 441, 582, 723, 864 and
 1005 at the typical and slow corners, each 141 codes apart, and 17, 158, 300,
 441, 582, 723, 865 and 1006 at fast. The model gives the same codes except
-865 and 1006 at typical, and 299, 724 and 1007 at fast, so it agrees with the
-transistors to exactly the bound of 1 LSB at two inputs at typical and three
+1006 at typical, and 299, 724 and 1007 at fast, so it agrees with the
+transistors to exactly the bound of 1 LSB at one input at typical and three
 at fast. The codes spread by 1/alpha, because the drawn array has a top-plate
 ratio alpha of 0.984 at the typical corner (0.986 slow, 0.983 fast, from the
 steps deck), against 0.990 on the schematic, so the input range is plus and
@@ -96,19 +100,19 @@ minus 0.984 VREF differential at typical. In the extraction read before the
 fast-corner leakage redesign, which moved only bootstrap devices, 100.6 fF of
 TOP capacitance lay beside the units: 71.7 fF to the side's own bottom plates
 that scales with the array, and 26.6 fF (0.84 % of the array) to VSS, above
-the design's 0.5 % share for wiring. The top plates stay between
--0.085 V and 1.174 V at the typical corner in the convert bench, and between
--0.145 V and 1.233 V in the frames bench, whose inputs reach 1.05 of full
-scale. Power is 0.107 uW at the slow corner, and the converter idles in reset
-at 0.005, 0.001 and 0.142 uW at typical, slow and fast. The drawn front end
-occupies 201.5 um by 87.1 um (17,560 um2, 0.0176 mm2). The routed sequencer
-holds 862 cells (12,378 um2 of cell area) and draws 5.34 uW at the kit's
-typical Liberty over whole conversions, 4.91 uW at its slow and 6.71 uW at
-its fast corner.
+the design's 0.5 % share for wiring; it was not read again after the
+bootstrap gained a device. The top plates stay between -0.065 V and 1.180 V
+at the typical corner in the convert bench, and between -0.138 V and
+1.240 V in the frames bench, whose inputs reach 1.05 of full scale. Power is
+0.124 uW at the slow corner, and the converter idles in reset at 0.005,
+0.001 and 0.143 uW at typical, slow and fast. The drawn front end occupies
+204.8 um by 87.1 um (17,845 um2, 0.0178 mm2). The routed sequencer holds
+862 cells (12,378 um2 of cell area) and draws 5.34 uW at the kit's typical
+Liberty over whole conversions.
 
 The model takes its parameters from block runs at each corner. The
 comparator's input noise, a `.noise` estimate integrated over the measured
-hand-over (19.1, 26.4 and 16.7 ns), is 0.344, 0.336 and 0.361 mV RMS, and the
+hand-over (19.1, 26.7 and 16.4 ns), is 0.344, 0.334 and 0.364 mV RMS, and the
 model's switching energy is -5.12 C VREF^2 without the plate reset and
 58.76 C VREF^2 with it at the typical corner, against -5.40 and 58.48 in the
 published design.
@@ -120,25 +124,44 @@ with held values within 0.001 LSB and residues before D0 within 0.012 LSB,
 and an input move while the switch is open steps the held value by at most
 0.015 LSB.
 
-Every planted fault is caught. The comparator input pair at the kit's minimum
-gate length raises the offset sigma to 4.94 mV. The bootstrap gate pull-up on
-VDD raises the sampling deviation to 19.9 to 90.7 LSB, and through the model
-lowers the SNDR to 26.6 to 30.9 dB. One dummy's CM and AQ selects swapped at
-the top level raise the step error to 2.00 to 2.05 LSB. D1 inverted in the Vaq
-truth table gives 1,564 failed checks in the sequencer bench. One M6 unit
-wired to M5 in the layout script fails LVS.
+Every MOS of the bootstraps, drivers and comparator stays within the kit's
+1.5 V between any two of drain, gate and source over the six frames, with
+the logic boundary's 0.14 ns and 0.114 ns edges. The margins are thinnest at
+the fast corner and at ss with 1.32 V and 0 C: 1.479 V on the GND switch of a
+32 unit plate that a neighbour's edge lifts 0.16 V above VDD, and 1.482 V on
+a bootstrap's plate-side T-switch device when an over-range frame takes its
+top plate to -0.16 V. Before the repairs the same bench found 308 device
+terminal pairs above 1.5 V at that crossing, up to 2.0 V (notes on the logic
+boundary's edges, the drivers' stack stress, the comparator's stress and the
+bootstrap stack node).
 
-The whole `.ci/run` took 26.1 minutes of wall time on 8 cores and
-127.2 minutes of CPU time (the limit is 150), so a 2-core machine needs about
-64 minutes; the run at d7565c4 took 27.6 and 133.4 minutes. Its largest shares are the convert bench (two runs of four frames
-and the model's block runs, about 12 minutes of CPU time a corner), the
-comparator's 400 mismatch searches and the frames bench. The run before it,
-at commit 7bd8870, took 204 CPU-minutes; the notes on the sample bench's
-cost, the comparator trip search's cost and the convert bench's first
-conversion say what changed.
+Every planted fault is caught. The comparator input pair at the kit's minimum
+gate length raises the offset sigma to 4.94 to 4.95 mV. The bootstrap gate
+pull-up on VDD raises the sampling deviation to 17.9, 86.2 and 26.9 LSB at
+typical, slow and fast, and through the model lowers the SNDR to 33.5, 27.6
+and 25.9 dB. One dummy's CM and AQ selects swapped at the top level raise the
+step error to 2.00 to 2.05 LSB. D1 inverted in the Vaq truth table gives
+1,564 failed checks in the sequencer bench. One M6 unit wired to M5 in the
+layout script fails LVS.
+
+The whole `.ci/run` took 23.3 minutes of wall time on 8 cores and
+129.2 minutes of CPU time (128.5 user, 0.7 system; the limit is 150), so a
+2-core machine needs about 65 minutes. Under `make signoff` each bench runs
+its ngspice processes one at a time (`BOTAQ_BENCH_JOBS=1`), because signoff
+counts a bench as one core, and an oversubscribed machine spent 7 to 14 %
+more CPU time on every run. The run before it, at commit f5ca5fd, with the
+benches' runs side by side, 33 sample levels and nine sampler levels, took
+171.7 CPU-minutes; the note on the CI CPU budget says what changed. The
+largest shares are the convert bench (two runs of four frames and the
+model's block runs, about 13 minutes of CPU time a corner), the frames bench
+(about 7 minutes a run, four runs), the comparator's 400 mismatch searches
+and the sample bench.
 
 `signoff/pending` lists what is not done or not met, and `signoff run`
-prints it with the reasons; it is empty at this commit.
+prints it with the reasons. At this commit it holds two lines of the
+project's own, neither a row of the sign-off: `calibration`, the foreground
+capacitor calibration that is not built, and `crossing_table`, because
+`make crossings` has not been run again since the stress repairs.
 
 ## Getting started
 
@@ -214,7 +237,7 @@ top-level instance still lists the 99 output nodes as one vector.
 |---|---|---|
 | convert | Eight inputs from -0.95 to +0.95 FS in two whole-circuit runs side by side, one ngspice process with one thread each. Each run is a reset of 17 cycles and then four frames back to back, the first at +0.95 or -0.95 FS, where a boost capacitor drained in reset would spoil the code first; each next input is set 1 us before SMP rises, after the plates have returned to reset (note on the convert bench's first conversion). The comparator common mode is read just before the D9, D1 and D0 comparisons, and each frame's power and top-plate range over its own window. Beside them the bench makes the model's block runs at its corner and converts the same inputs with the model, without comparator noise because the transient has none. | monotonic, line_dev_lsb, power_uw, top_min_v, top_max_v, cm_step_mv, model_dev_lsb, idle_power_uw, idle_vdd_nw, idle_vref_nw, idle_vcm_nw, idle_vaq_nw |
 | model | The model's block runs at the corner (below), then the model in Verilator: 500 mismatch draws at the kit's unit sigma, a 4096-point coherent sine at 2039/4096 of the sample rate and -0.5 dBFS, and the switching energy over all 1024 codes | dnl_mid_rms_lsb, sndr_db, alpha, comp_offset_mv, comp_noise_mv, settle_residual, energy_cvref2, energy_reset_cvref2 |
-| sample | The front end with the comparator (held in reset, CLK low) and the top level's 28 drivers as load samples 33 levels in a far-apart order, one every 25 us, at a 500 ns step ceiling (note on the sample bench's cost). The drivers hold every plate at its reset level, their selects from still logic levels, and SMP switches with the logic boundary's edges. It prints the largest drain-source, gate-source and gate-drain voltage over every device of both bootstraps | line_dev_lsb, vds_max_v, vgs_max_v, vgd_max_v |
+| sample | The front end with the comparator (held in reset, CLK low) and the top level's 28 drivers as load samples 17 levels across full scale in a far-apart order, one every 25 us (33 in the plan, fewer for CPU time), at a 500 ns step ceiling (note on the sample bench's cost). The drivers hold every plate at its reset level, their selects from still logic levels, and SMP switches with the logic boundary's edges. It prints the largest drain-source, gate-source and gate-drain voltage over every device of both bootstraps | line_dev_lsb, vds_max_v, vgs_max_v, vgd_max_v |
 | hold | Whole conversions of both rail inputs, one process each, droop from the fall of SMP until the plates are back at reset | droop_lsb |
 | frames | Six whole-circuit conversions back to back in one process after a reset of half a cycle, inputs -0.95, +0.95, +0.95, -0.95, +1.05 and -1.05 FS. Each input moves to the next frame's level with a 50 ns edge in the high half of the D5 comparison, after the comparator has decided. Each code is read from DOUT 0.3 us after DONE rises. Frame 3 is compared with frame 2 and frame 4 with frame 1 (equal inputs after different histories) by their codes, by the held value just before D9 and by the residue just before D0, and frames 5 and 6 must give 1023 and 0. The step of the held value at each input move is the input's coupling through the switch while it is off. The terminals of every MOS of the bootstraps, drivers and comparator are saved over the whole run (`benches/stress.py` lists them from the netlist), and the largest drain-source, gate-source and gate-drain voltage of any of them is printed, with the worst device of each block. | code1 to code6, history_lsb, held_history_lsb, residue_history_lsb, input_move_lsb, over_range_errors, top_min_v, top_max_v, stress_vds_v, stress_vgs_v, stress_vgd_v |
 | comparator | One mismatch sample's trip point at the real clock, found by bisection to a 0.1 mV bracket with the array capacitance on the inputs, first within plus and minus 3 mV and, when the trip lies outside, within 50 mV on its side (note on the comparator trip search's cost). The decision time at 0.6 mV of overdrive, the check that the output latch holds a decision through the reset half, and the hand-over (the time from the clock edge to the last moment before regeneration at which the latch's differential output overtakes the first stage's, note on the comparator noise window) are timed on the nominal comparator in the model's block run | offset_mv |
@@ -302,7 +325,7 @@ simulate one block at the bench's corner, with the extracted front end:
 | `.noise` of the comparator's input pair and tail at their evaluation bias, DIP and DIN held at VDD/4 | the input noise, an estimate: the white input density times the square root of one over twice the integration time, which is the hand-over measured by the trip search at the same corner |
 | The steps deck | alpha and each group's capacitance on each side, from its own moves |
 | The settle deck | the share of the D9 step not settled at the next comparison |
-| The sampler deck (`benches/sampler.sp`, typed out by `gen_sampler.py`) | the cubic of the held value against nine input levels, and the droop, with the plates held in each level's final state from D9 to D0; each bottom plate follows its level from a source through 500 ohm instead of its driver |
+| The sampler deck (`benches/sampler.sp`, typed out by `gen_sampler.py`) | the cubic of the held value against five input levels, and the droop, with the plates held in each level's final state from D9 to D0 by the top level's drivers, whose selects switch with the logic boundary's edges |
 
 The unit sigma is read from the kit's mismatch library (subcircuit
 `cap_cmim` of `capacitors_mod_mismatch.lib`, which draws 1 % and scales it by
