@@ -31,3 +31,30 @@ printed the same figures.
 A 10 ns step ceiling in the settle deck, tried as well, moved the settling
 residual by up to 0.004 LSB at the fast corner (0.0634 against 0.0596 LSB),
 so the deck keeps 5 ns.
+
+## The drivers back, the fourth stress corner and the stress repairs
+
+**Failure.** The clean-clone `.ci/run` at commit f5ca5fd took 171.7
+CPU-minutes and 33.5 minutes of wall time on 8 cores. It added the drivers to
+the sample bench (nine runs) and to the model's sampler deck (nine block
+runs), a fourth frames run at the slow corner with 1.32 V and 0 C, and the
+MIM capacitors of the stress repairs, against the trip searches' timing runs
+and a shorter settle deck that it had saved. The convert and model benches
+start their ngspice runs side by side, up to seven at once, while signoff
+counts each bench as one core, so the machine's load reached about 15 on 8
+cores. Ten copies of the settle deck at a load of about 20 took 21.5 s of
+user time each, against 18.8 s alone and 20.2 s at a load of about 11, and
+eight copies of the steps deck at a load of 8 took the same 74 s as one.
+
+**Fix.** Under `make signoff` each bench runs its ngspice processes one at a
+time (`BOTAQ_BENCH_JOBS=1` in `benches/wholechip.py`), so the load stays at
+the core count. The sample bench samples 17 levels instead of 33, and the
+sampler deck fits its cubic on five levels instead of nine (note on the
+sample bench's cost). A steps deck of two conversions for the block runs was
+tried as well and not kept, because the steps post script needs the moves of
+both branches.
+
+The next clean-clone `.ci/run`, at commit d43821c, took 129.2 CPU-minutes
+(128.5 user, 0.7 system) and 23.3 minutes of wall time, and both
+configurations ended SIGNOFF PASS. Its spec checks took 780 s of wall time
+against 1,155 s.
