@@ -53,7 +53,7 @@ loads. Schematic means the block's schematic alone. Model means the
 real-number model with its parameters from block runs at the same corner.
 Every figure below was printed by `signoff run signoff/botaq.toml` and
 `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` at commit
-9eaabe9 named in the README's results (and equally at d7565c4), at the typical (tt, 1.2 V, 27 C), slow
+d43821c named in the README's results, at the typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case
 passives) corners. A chip is sized from its worst corner, so every figure is
 given at all three where its bench runs there.
@@ -63,33 +63,37 @@ given at all three where its bench runs there.
 | Resolution | | 10 bits | | | | |
 | Sample rate (clock 320 kHz) | | 20 kS/s | | | | |
 | Input range, differential (plus and minus alpha VREF) | | +-0.984 VREF | +-0.986 VREF | +-0.983 VREF | extracted | steps |
-| SNDR, -0.5 dBFS sine at 2039/4096 of the sample rate, 4096 points | at least 57 dB (stretch 59 dB) | 60.51 dB | 60.21 dB | 60.27 dB | model | model |
+| SNDR, -0.5 dBFS sine at 2039/4096 of the sample rate, 4096 points | at least 57 dB (stretch 59 dB) | 60.50 dB | 60.27 dB | 60.22 dB | model | model |
 | RMS mid-scale DNL, 500 mismatch draws at 0.25 % unit sigma | at most 0.25 LSB | 0.086 LSB | 0.085 LSB | 0.086 LSB | model | model |
-| Largest code difference, model against transistors, eight DC inputs | at most 1 LSB | 1 LSB (2 of 8 inputs) | 0 LSB | 1 LSB (3 of 8 inputs) | model and extracted | convert |
+| Largest code difference, model against transistors, eight DC inputs | at most 1 LSB | 1 LSB (1 of 8 inputs) | 0 LSB | 1 LSB (3 of 8 inputs) | model and extracted | convert |
 | Eight DC inputs from -0.95 to +0.95 FS: monotonic | monotonic | yes | yes | yes | extracted | convert |
 | Eight DC inputs: largest distance from the fitted line | at most 3 LSB | 0 LSB | 0 LSB | 0.43 LSB | extracted | convert |
-| Held value against a straight line, 33 levels | at most 0.5 LSB | 0.013 LSB | 0.021 LSB | 0.040 LSB | extracted | sample |
+| Held value against a straight line, 17 levels | at most 0.5 LSB | 0.014 LSB | 0.021 LSB | 0.038 LSB | extracted | sample |
 | Hold droop over one conversion, rail inputs | at most 1 LSB (own budget 0.5 LSB) | | | 0.35 LSB | extracted | hold |
 | Consecutive frames: code difference of equal inputs after different histories | at most 1 LSB (own) | 0 LSB | 0 LSB | 0 LSB | extracted | frames |
 | Consecutive frames: +1.05 FS gives 1023 and -1.05 FS gives 0 | 0 misses (own) | 0 | 0 | 0 | extracted | frames |
-| Comparator offset sigma, 40 samples, at VCM - VREF/32 and VCM (and VCM + VREF/32 at typical) | at most 3 mV (stretch 2 mV at typical) | 1.40, 1.37, 1.34 mV | 1.34, 1.31 mV | 1.73, 1.54 mV | schematic | comparator |
-| Comparator decision time at 0.6 mV overdrive, every mismatch sample | | 20.0 to 25.7 ns | 26.8 to 33.0 ns | 19.2 to 21.4 ns | schematic | comparator |
-| Comparator hand-over from the clock edge to the latch, nominal | | 19.1 ns | 26.4 ns | 16.7 ns | schematic | model (block run) |
-| Comparator nominal offset | | -0.020 mV | -0.020 mV | -0.020 mV | schematic | model (block run) |
-| Comparator input noise (estimate from .noise over the hand-over) | | 0.344 mV RMS | 0.336 mV RMS | 0.361 mV RMS | schematic, estimate | model (block run) |
+| Largest device voltage over six frames, every MOS of the bootstraps, drivers and comparator: drain-source; gate-source; gate-drain | at most 1.5 V each (own, the kit's stated maximum) | 1.340; 1.314; 1.342 V | 1.200; 1.200; 1.232 V | 1.479; 1.437; 1.479 V | extracted | frames |
+| The same at ss, 1.32 V, 0 C (worst-case passives) | at most 1.5 V each (own) | | 1.482; 1.449; 1.481 V | | extracted | frames |
+| Largest driver device voltage through the plates' select sequences: drain-source; gate-source; gate-drain | at most 1.5 V each (own) | 1.335; 1.310; 1.336 V | 1.207; 1.205; 1.224 V | 1.461; 1.418; 1.441 V | schematic | drivers |
+| The same at ss, 1.32 V, 0 C | at most 1.5 V each (own) | | 1.458; 1.445; 1.463 V | | schematic | drivers |
+| Comparator offset sigma, 40 samples, at VCM - VREF/32 and VCM (and VCM + VREF/32 at typical) | at most 3 mV (stretch 2 mV at typical) | 1.45, 1.41, 1.37 mV | 1.37, 1.31 mV | 1.81, 1.61 mV | schematic | comparator |
+| Comparator decision time at 0.6 mV overdrive, nominal | | 22.6 ns | 32.1 ns | 20.6 ns | schematic | model (block run) |
+| Comparator hand-over from the clock edge to the latch, nominal | | 19.1 ns | 26.7 ns | 16.4 ns | schematic | model (block run) |
+| Comparator nominal offset | | +0.047 mV | +0.047 mV | +0.047 mV | schematic | model (block run) |
+| Comparator input noise (estimate from .noise over the hand-over) | | 0.344 mV RMS | 0.334 mV RMS | 0.364 mV RMS | schematic, estimate | model (block run) |
 | Comparator common-mode move at D1 and D0 from D9 | at most 33.75 mV (own) | 4.0 mV | 3.5 mV | 4.4 mV | extracted | convert |
-| Power from VDD, VREF, VCM and VAQ, converting, sequencer excluded | at most 0.5 uW at typical; own at most 0.35 uW at fast | 0.138 uW | 0.107 uW | 0.320 uW | extracted | convert |
-| Idle power in reset, sequencer excluded | | 0.0048 uW | 0.0008 uW | 0.142 uW | extracted | convert |
+| Power from VDD, VREF, VCM and VAQ, converting, sequencer excluded | at most 0.5 uW at typical; own at most 0.35 uW at fast | 0.159 uW | 0.124 uW | 0.343 uW | extracted | convert |
+| Idle power in reset, sequencer excluded | | 0.0049 uW | 0.0008 uW | 0.143 uW | extracted | convert |
 | Sequencer power over whole conversions, at the kit's typical Liberty and the flow's slow and fast corners | | 5.34 uW | 4.91 uW | 6.71 uW | routed sequencer | flow |
 | Top-plate ratio alpha | | 0.984 | 0.986 | 0.983 | extracted | steps |
 | Largest switching-table step error | at most 0.25 LSB (own) | 0.047 LSB | 0.040 LSB | 0.080 LSB | extracted | steps |
-| DAC settling residual after the D9 step | at most 0.25 LSB (own) | 0.048 LSB | 0.044 LSB | 0.060 LSB | extracted | settle |
-| Largest charge from one reference to another through a plate | at most 1 fC (own) | 0.034 fC | 0.001 fC | 0.047 fC | extracted | steps |
-| Steady reference current of a driver, every select high; every select low | at most 100 nA each (own) | 0.031; 0.098 nA | 0.087; 0.003 nA | 1.21; 3.72 nA | schematic | drivers |
-| Largest bootstrap device voltage: drain-source; gate-source; gate-drain | at most 1.5 V each (own, the kit's stated maximum) | 1.292; 1.240; 1.240 V | 1.245; 1.115; 1.114 V | 1.366; 1.366; 1.365 V | extracted | sample |
+| DAC settling residual after the D9 step | at most 0.25 LSB (own) | 0.048 LSB | 0.044 LSB | 0.059 LSB | extracted | settle |
+| Largest charge from one reference to another through a plate | at most 1 fC (own) | 0.025 fC | 0.002 fC | 0.023 fC | extracted | steps |
+| Steady reference current of a driver, every select high; every select low | at most 100 nA each (own) | 0.127; 0.098 nA | 0.061; 0.003 nA | 1.23; 3.72 nA | schematic | drivers |
+| Largest bootstrap device voltage in the sample bench: drain-source; gate-source; gate-drain | at most 1.5 V each (own) | 1.266; 1.266; 1.275 V | 1.136; 1.133; 1.133 V | 1.394; 1.394; 1.407 V | extracted | sample |
 | Average switching energy without and with the plate reset | | -5.12 and 58.76 C VREF^2 | -5.15 and 58.73 | -5.08 and 58.80 | model | model |
-| Front end: DRC errors, LVS | 0, match | 0, match | | | layout | frontend.toml |
-| Front-end area | | 201.5 um by 87.1 um (0.0176 mm2) | | | layout | |
+| Front end: DRC errors, LVS | 0, match | 0, match (318 devices, 35 ports) | | | layout | frontend.toml |
+| Front-end area | | 204.8 um by 87.1 um (0.0178 mm2) | | | layout | |
 | Sequencer: cells, cell area | | 862 cells, 12,378 um2 | | | flow | flow |
 | Sequencer: routing and timing violations | 0 | 0 | | | flow | flow |
 | Sequencer: worst setup or hold slack, 5 % derate | at least 0 ns | | 0.287 ns (slow Liberty) | 0.122 ns (fast Liberty) | flow | flow |
@@ -99,17 +103,64 @@ The input range follows from alpha, the share of each top plate's
 capacitance that the bottom plates switch: the codes spread by 1/alpha (about
 1.016), so full scale (code 0 to 1023) is reached at plus and minus alpha
 VREF. The model's codes agree with the transistors to exactly the bound of
-1 LSB at two of the eight inputs at typical and three at fast, so that row
-has no margin left; every other row does.
+1 LSB at one of the eight inputs at typical and three at fast, so that row
+has no margin left. The power at the fast corner (7 nW inside the own
+budget) and the largest device voltages at the fast corner and at ss, 1.32 V,
+0 C (18 mV inside the kit's 1.5 V) have the least margin of the other rows.
 
-The power at the fast corner is set by leakage at 70 C: 0.142 uW of the
-0.320 uW flows while the converter idles. The specification budgets power at
+The power at the fast corner is set by leakage at 70 C: 0.143 uW of the
+0.343 uW flows while the converter idles. The stress repairs (see Device
+stress), mostly the MIM capacitors on stack nodes that swing in every
+conversion, raised the converting power from 0.138 to 0.159 uW at typical
+and from 0.320 to 0.343 uW at fast. The specification budgets power at
 the typical corner only; the design holds its own budget of 0.35 uW at fast.
 With the model's SNDR at each corner and half the sample rate as the
 bandwidth, the Schreier figure of merit SNDR + 10 log10((fs/2)/P) is
-169.1 dB at typical, 169.9 dB at slow and 165.2 dB at fast for the analog
-core alone, and 153.1, 153.2 and 151.8 dB with the sequencer's power from
+168.5 dB at typical, 169.3 dB at slow and 164.9 dB at fast for the analog
+core alone, and 153.1, 153.2 and 151.7 dB with the sequencer's power from
 the flow (at the Liberty corner that matches each).
+
+## Device stress and the logic boundary
+
+The kit states 1.5 V as the largest voltage between any two of drain, gate
+and source of an sg13_lv device. The frames bench saves the terminals of
+every MOS of both bootstraps, all 28 drivers and the comparator over its six
+frames, over-range ones among them, and prints the largest drain-source,
+gate-source and gate-drain voltage. It runs at the three corners and again at
+the slow corner with 1.32 V and 0 C, where stack nodes swing furthest. The
+drivers bench takes one driver of each kind through its plate's select
+sequences, and the sample bench reads the bootstraps.
+
+Every output of the routed sequencer is driven by `sg13g2_buf_1` into about
+30 fF. The bridges at the logic boundary ramp over 0.14 ns rising and
+0.114 ns falling, that cell's fast-Liberty transition (0.084 and 0.068 ns
+between 20 and 80 %) taken over the whole swing, at every corner, because the
+fastest edge couples most. The typical Liberty gives 0.22 and 0.17 ns, the
+slow one 0.34 and 0.27 ns. The block benches drive their selects and SMP with
+the same ramps, and the bench clock keeps 2 ns edges.
+
+With these edges and the design before the repairs, the frames bench found
+308 device terminal pairs above 1.5 V at ss, 1.32 V, 0 C, up to 2.0 V on the
+comparator's latch tail. Floating stack nodes took a share of a switching
+device's channel charge, and a few switch gates were kicked beyond a rail.
+The repairs hold each such node: the bootstrap's stack node by a PMOS that
+makes its NMOS pair an inverter, the comparator's by MIM capacitors of 5 to
+25 fF and a delayed release of its first-stage reset, and the drivers' by MIM
+capacitors of 2 to 10 fF. The largest voltages now are:
+
+| Where | Typical | Slow | Fast | ss, 1.32 V, 0 C |
+|---|---|---|---|---|
+| Bootstraps, frames bench | 1.337 V | 1.182 V | 1.452 V | 1.482 V |
+| Drivers, frames bench | 1.342 V | 1.232 V | 1.479 V | 1.481 V |
+| Comparator, frames bench | 1.314 V | 1.200 V | 1.437 V | 1.450 V |
+| Drivers, drivers bench | 1.336 V | 1.224 V | 1.461 V | 1.463 V |
+
+The fast corner's and the cold corner's largest lie on a 32 unit plate's GND
+switch, whose plate a neighbour's edge lifts 0.16 V above VDD through the
+array, and on a bootstrap's plate-side T-switch device, whose top plate an
+over-range frame takes to -0.16 V while its middle node sits at VDD in hold.
+The inputs of an over-range frame lie beyond the supply (1.05 of full scale
+puts VINP 2.5 % above VDD), so a frame within full scale leaves more margin.
 
 ## Consecutive frames and the crossings
 
@@ -121,7 +172,10 @@ before D0 within 0.012 LSB of each other, and the over-range frames give 1023
 and 0. The convert bench converts its eight inputs the same way, in two runs
 of four frames after a reset of 17 cycles.
 
-`make crossings` runs the benches without mismatch at eight more corners:
+The crossings below were run before the device-stress repairs, the
+logic boundary's edges and the drivers' return to the sample bench, and
+`make crossings` has not been run again since (`signoff/pending`,
+`crossing_table`). `make crossings` runs the benches without mismatch at eight more corners:
 ss at 1.32 V and 0 C and at 1.08 V and 70 C, ff at 1.08 V and 70 C and at
 1.32 V and 0 C, ss with best-case and ff with worst-case passives, and sf and
 fs at 1.2 V and 27 C (`doc/crossings.md`, run at commit c9512bc with the
@@ -136,11 +190,16 @@ were:
 | Hold droop | at most 0.5 LSB (own budget) | ff, 1.08 V, 70 C | 0.351 LSB |
 | Model against transistors | at most 1 LSB | five of the eight | 1 LSB |
 
-The bootstrap's 1.484 V lies on the long pull-down of its slow inverter, whose
-floating stack node is pulled below VSS by the wiring of a neighbouring net
-at one logic edge (note on the bootstrap stack node); it is the smallest
-margin of any row. The comparator decides in 16.9 to 33.3 ns at the
-crossings, far inside the 1.56 us before the sequencer registers a decision.
+The bootstrap's 1.484 V lay on the long pull-down of its slow inverter, whose
+floating stack node was pulled below VSS at one logic edge (note on the
+bootstrap stack node). That node is now held, and the sample bench at ss,
+1.32 V, 0 C gave 1.361 V on the bootstrap after the repair (note on the
+bootstrap stack node, with the sample deck's earlier 2 ns SMP edges). The
+converting power at the fast corner has risen by 23 nW since that run, and
+the ff crossing with worst-case passives lay 13 nW above the fast corner
+there, so that crossing is expected above the own 0.35 uW budget until it is
+run again. The comparator decided in 16.9 to 33.3 ns at the crossings, far
+inside the 1.56 us before the sequencer registers a decision.
 
 ## Changes from the published 0.6 V design
 
@@ -194,8 +253,8 @@ the model's SNDR run and no transistor figure.
 | Corner | Density at 1 MHz | Hand-over T | Noise, estimate |
 |---|---|---|---|
 | Typical | 67.2 nV/sqrt(Hz) | 19.1 ns | 0.344 mV RMS |
-| Slow | 77.3 nV/sqrt(Hz) | 26.4 ns | 0.336 mV RMS |
-| Fast | 65.9 nV/sqrt(Hz) | 16.7 ns | 0.361 mV RMS |
+| Slow | 77.3 nV/sqrt(Hz) | 26.7 ns | 0.334 mV RMS |
+| Fast | 65.9 nV/sqrt(Hz) | 16.4 ns | 0.364 mV RMS |
 
 The figures are the model bench's block runs (schematic comparator). The
 project has run no transient with injected noise sources. The design review
@@ -204,7 +263,7 @@ comparator at the typical corner: 0.43 mV RMS with the pair, latch and reset
 devices noisy and 0.51 mV with the input pair alone, above this estimate, and
 an SNDR below 57 dB at the slow corner only from 0.81 mV. The estimate may
 therefore read low, by a factor of up to about 1.5, while 0.81 mV is 2.4
-times the estimate at slow; the SNDR row keeps 3.2 dB of margin there.
+times the estimate at slow; the SNDR row keeps 3.3 dB of margin there.
 
 ## Stability and start-up
 
