@@ -4,8 +4,8 @@
 import re
 import sys
 
-# signoff sim prints a bench's figures on one line after "BENCH CORNER:", in any order
-CODE = re.compile(r"^convert \w+:(?: |.*, )code=(\d+)(?:,|$)", re.M)
+# signoff sim prints a bench's figures on one line after "BENCH CORNER PARAMETERS:", in any order
+CODE = re.compile(r"^convert [^:]+:(?: |.*, )code=(\d+)(?:,|$)", re.M)
 
 
 def code(text):

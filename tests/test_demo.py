@@ -5,7 +5,7 @@ import pytest
 
 import demo
 
-IDLE_FIRST = ("convert typical: idle_power_uw=0.00477, idle_vdd_nw=3.812, idle_vref_nw=0.951, "
+IDLE_FIRST = ("convert typical input=0.3: idle_power_uw=0.00477, idle_vdd_nw=3.812, idle_vref_nw=0.951, "
               "idle_vcm_nw=0.003, idle_vaq_nw=0.001, code=667\n")
 
 
@@ -14,6 +14,7 @@ def test_code_alone_and_after_the_idle_figures():
     assert demo.code("convert typical: code=667\n") == 667
     assert demo.code("progress\n" + IDLE_FIRST + "Not a sign-off.\n") == 667
     assert demo.code("convert slow: code=12, idle_power_uw=0.001\n") == 12
+    assert demo.code("convert typical input=-0.5: code=256\n") == 256
 
 
 def test_no_code_or_a_garbled_one_fails():
