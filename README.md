@@ -31,10 +31,12 @@ VINN ->| bootstrap |-- TOPN -- array N: M 32 16 8 4 2 1 1, L the same |
 
 Every figure below was printed by the whole `signoff run signoff/botaq.toml`
 and `signoff run signoff/frontend.toml` at the end of one `.ci/run` on a clean
-clone at commit d43821c, made on 2026-12-26 with an empty HOME. Both
-configurations ended `SIGNOFF PASS`. The commits after it change documents,
-the front-end picture and `signoff/pending`, whose two lines are the
-project's own (listed below). The front end (both bootstraps and both arrays)
+clone at commit a16a886, made on 2026-12-26 with an empty HOME. Both
+configurations ended `SIGNOFF PASS`. The run before it, at commit d43821c,
+printed every figure equal; the commits between time the comparator bench
+only when asked (`timed=1`, for the crossings), mend the demonstration's code
+check, and change documents, the front-end picture and `signoff/pending`,
+whose two lines are the project's own (listed below). The front end (both bootstraps and both arrays)
 is drawn, and every bench that holds it simulates its extracted layout
 (capacitance only). The comparator and the drivers are simulated from their
 schematics with estimated wire loads, which is why signoff labels the rows of
@@ -144,9 +146,10 @@ step error to 2.00 to 2.05 LSB. D1 inverted in the Vaq truth table gives
 1,564 failed checks in the sequencer bench. One M6 unit wired to M5 in the
 layout script fails LVS.
 
-The whole `.ci/run` took 23.3 minutes of wall time on 8 cores and
-129.2 minutes of CPU time (128.5 user, 0.7 system; the limit is 150), so a
-2-core machine needs about 65 minutes. Under `make signoff` each bench runs
+The whole `.ci/run` took 23.2 minutes of wall time on 8 cores and
+128.4 minutes of CPU time (127.7 user, 0.7 system; the limit is 150), so a
+2-core machine needs about 65 minutes; the run at d43821c took 23.3 and
+129.2 minutes. Under `make signoff` each bench runs
 its ngspice processes one at a time (`BOTAQ_BENCH_JOBS=1`), because signoff
 counts a bench as one core, and an oversubscribed machine spent 7 to 14 %
 more CPU time on every run. The run before it, at commit f5ca5fd, with the

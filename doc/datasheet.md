@@ -53,7 +53,7 @@ loads. Schematic means the block's schematic alone. Model means the
 real-number model with its parameters from block runs at the same corner.
 Every figure below was printed by `signoff run signoff/botaq.toml` and
 `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` at commit
-d43821c named in the README's results, at the typical (tt, 1.2 V, 27 C), slow
+a16a886 named in the README's results (and equally at d43821c), at the typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case
 passives) corners. A chip is sized from its worst corner, so every figure is
 given at all three where its bench runs there.
@@ -275,9 +275,9 @@ applies.
 ## Plots
 
 The plots are drawn by `doc/plots.py` from the model bench at the slow corner
-and the convert bench at the typical corner (`make plots`, run after the CI at
-commit d7565c4 on the same circuits and benches; its model bench gave the
-CI's 60.21 dB and its convert bench the CI's eight codes).
+(60.27 dB) and the convert bench at the typical corner, read from the run
+folders of the clean-clone CI at commit d43821c, whose figures the run at
+a16a886 repeated.
 
 ![Output spectrum of the model at the slow corner](spectrum.png)
 

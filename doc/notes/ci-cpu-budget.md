@@ -58,3 +58,5 @@ The next clean-clone `.ci/run`, at commit d43821c, took 129.2 CPU-minutes
 (128.5 user, 0.7 system) and 23.3 minutes of wall time, and both
 configurations ended SIGNOFF PASS. Its spec checks took 780 s of wall time
 against 1,155 s.
+The clean-clone run at a16a886, with the same circuits and benches, took
+128.4 CPU-minutes and 23.2 minutes and printed every figure equal.
